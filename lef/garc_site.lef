@@ -1,0 +1,13 @@
+# garc_site.lef : the kit's CoreSite, for slices read without the kit's cell LEF
+
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE CoreSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 3.78 ;
+END CoreSite
+
+END LIBRARY
