@@ -26,15 +26,32 @@ def read_directions(verilog_path, cell):
     """Port directions of a cell from its behavioural Verilog module."""
     try:
         text = pathlib.Path(verilog_path).read_text()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise LefError(f"cannot read Verilog {verilog_path}: {error}") from error
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
     module = re.search(rf"\bmodule\s+{re.escape(cell)}\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
     if not module:
         raise LefError(f"{verilog_path} has no module {cell}")
-    ports = [p.strip() for p in module.group(1).split(",") if p.strip()]
+    header, body = module.group(1), module.group(2)
+    declaration = r"\b(input|output|inout)\b(?:\s+(?:wire|reg|logic))?\s+"
+
+    # ANSI header: directions in the port list
+    if re.search(declaration, header):
+        ports, directions, kind = [], {}, None
+        for item in header.split(","):
+            match = re.match(rf"\s*(?:{declaration})?(\w+)\s*$", item)
+            if not match:
+                raise LefError(f"{verilog_path}: cannot read port {item.strip()!r}")
+            kind = match.group(1).upper() if match.group(1) else kind
+            if kind is None:
+                raise LefError(f"{verilog_path}: port {match.group(2)} has no direction")
+            ports.append(match.group(2))
+            directions[match.group(2)] = kind
+        return directions
+
+    ports = [p.strip() for p in header.split(",") if p.strip()]
     directions = {}
-    for kind, names in re.findall(r"\b(input|output|inout)\b(?:\s+wire|\s+reg)?\s+([^;]+);", module.group(2)):
+    for kind, names in re.findall(declaration + r"([^;]+);", body):
         for name in names.split(","):
             directions[name.strip()] = kind.upper()
     missing = [p for p in ports if p not in directions]

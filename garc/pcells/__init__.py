@@ -49,6 +49,7 @@ class Mos(_Declaration):
         ("nf",     db.PCellDeclarationHelper.TypeInt,    1),
         ("sd",     db.PCellDeclarationHelper.TypeString, "cc"),
         ("anchor", db.PCellDeclarationHelper.TypeString, "low"),
+        ("cmax",   db.PCellDeclarationHelper.TypeInt,    0),
     )
 
 
@@ -64,7 +65,7 @@ class Via1(_Declaration):
     function = staticmethod(geometry.via1)
     parameters = (
         ("m1_w", db.PCellDeclarationHelper.TypeDouble, 0.21),
-        ("m1_h", db.PCellDeclarationHelper.TypeDouble, 0.29),
+        ("m1_h", db.PCellDeclarationHelper.TypeDouble, 0.43),
         ("m2_w", db.PCellDeclarationHelper.TypeDouble, 0.20),
         ("m2_h", db.PCellDeclarationHelper.TypeDouble, 0.72),
     )
@@ -118,6 +119,9 @@ def place(cell, name, x=0, y=0, **params):
     unknown = set(params) - set(values)
     if unknown:
         raise PCellError(f"{name}: unknown parameters {sorted(unknown)}")
+    clash = {key: params[key] for key in fixed if key in params and params[key] != fixed[key]}
+    if clash:
+        raise PCellError(f"{name}: {clash} contradicts the PCell name ({fixed})")
     values.update(params)
     values.update(fixed)
     if name.startswith("sg13_lv_") and "sd" not in params:

@@ -71,6 +71,13 @@ def contact_run(low, high, anchor="low", pitch=0):
     return [start + i * pitch for i in range(count)]
 
 
+def _centred(length):
+    """Lower and upper edge of a length centred on 0, both on the grid."""
+    step = nm(tech.GRID)
+    low = -((length // 2) // step * step)
+    return low, low + length
+
+
 def _least_length(width):
     """Least Metal1 length (nm, in steps of 10 nm) of a given width for M1.d."""
     need = -(-int(round(tech.RULES["M1.d"] * 1e6)) // width)
@@ -81,11 +88,12 @@ def _least_length(width):
 # sg13_lv_nmos and sg13_lv_pmos
 # ----------------------------------------------------------------------------
 
-def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
+def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", cmax=0):
     """A transistor with nf fingers in one Activ strip.
 
     sd holds one letter per source or drain region, left to right: c for a
-    contacted region, u for an uncontacted one.
+    contacted region, u for an uncontacted one. cmax limits the contacts of a
+    column (0: as many as fit), which frees Metal1 room at the other end.
     """
     _require(kind in ("n", "p"), f"kind must be 'n' or 'p', got {kind!r}")
     _require(isinstance(nf, int) and nf >= 1, f"nf must be a whole number of fingers >= 1, got {nf!r}")
@@ -100,13 +108,11 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
     _require(isinstance(sd, str) and len(sd) == nf + 1 and set(sd) <= {"c", "u"},
              f"sd must have {nf + 1} letters of 'c' or 'u', got {sd!r}")
     _require(anchor in ("low", "high", "center"), f"anchor must be low, high or center, got {anchor!r}")
+    _require(isinstance(cmax, int) and cmax >= 0, f"cmax must be a whole number >= 0, got {cmax!r}")
     if "c" in sd:
         _require(contacts_in(nm(w)) >= 1,
                  f"w = {w} um is too narrow for a contact (Cnt.a + 2 Cnt.c = "
                  f"{tech.RULES['Cnt.a'] + 2 * tech.RULES['Cnt.c']:.2f} um)")
-    area = nm(w) * (rule("Act.c") * 2 + nm(l)) * 1e-6
-    _require(area >= tech.RULES["Act.d"] or "c" in sd, f"Activ area {area:.3f} um2 is under Act.d")
-
     d = Drawing()
     wn, ln = nm(w), nm(l)
     x = 0
@@ -118,6 +124,8 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
             cx = x + inner_left
             span = inner_left + rule("Cnt.a") + inner_right
             ys = contact_run(0, wn, anchor)
+            if cmax and len(ys) > cmax:
+                ys = ys[:cmax] if anchor != "high" else ys[-cmax:]
             for y in ys:
                 d.add("Cont", cx, y, cx + rule("Cnt.a"), y + rule("Cnt.a"))
             low = ys[0] - rule("M1.c1")
@@ -137,6 +145,8 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
             d.add("GatPoly", x, -rule("Gat.c"), x + ln, wn + rule("Gat.c"))
             d.gates.append((x, x + ln))
             x += ln
+    area = wn * x * 1e-6
+    _require(area >= tech.RULES["Act.d"], f"Activ area {area:.4f} um2 is under Act.d ({tech.RULES['Act.d']} um2)")
     d.add("Activ", 0, 0, x, wn)
     if kind == "p":
         d.add("pSD", -rule("pSD.c"), -rule("pSD.i"), x + rule("pSD.c"), wn + rule("pSD.i"))
@@ -168,27 +178,33 @@ def poly_contact(m1_w=0.26, m1_h=0.36):
     c, p = rule("Cnt.a") // 2, rule("Cnt.a") // 2 + rule("Cnt.d")
     d.add("Cont", -c, -c, c, c)
     d.add("GatPoly", -p, -p, p, p)
-    d.add("Metal1", -w // 2, -h // 2, w // 2, h // 2)
+    (x0, x1), (y0, y1) = _centred(w), _centred(h)
+    d.add("Metal1", x0, y0, x1, y1)
     d.width, d.height = w, h
     return d
 
 
-def via1(m1_w=0.21, m1_h=0.29, m2_w=0.2, m2_h=0.72):
+def via1(m1_w=0.21, m1_h=0.43, m2_w=0.2, m2_h=0.72):
     """Via1 with its Metal1 and Metal2 landings, centred on the origin."""
-    w, h = nm(m1_w), nm(m1_h)
+    for name, value in (("m1_w", m1_w), ("m1_h", m1_h), ("m2_w", m2_w), ("m2_h", m2_h)):
+        _grid(name, value)
+    w, h, w2, h2 = nm(m1_w), nm(m1_h), nm(m2_w), nm(m2_h)
     v = rule("V1.a")
-    _grid("m1_w", m1_w)
-    _grid("m1_h", m1_h)
     sides = sorted([w - v, h - v])
     _require(sides[0] >= 2 * rule("V1.c") and sides[1] >= 2 * rule("V1.c1"),
              f"Metal1 {m1_w} x {m1_h} um does not enclose Via1 (V1.c, V1.c1)")
-    _require(nm(m2_w) >= rule("M2.a"), f"Metal2 width {m2_w} um is under M2.a")
-    _require(nm(m2_w) * nm(m2_h) >= int(tech.RULES["M2.d"] * 1e6), f"Metal2 {m2_w} x {m2_h} um is under M2.d")
-    _require(nm(m2_w) >= v and nm(m2_h) >= v + 2 * 50, "Metal2 does not enclose Via1")
+    _require(min(w, h) >= rule("M1.a"), f"Metal1 {m1_w} x {m1_h} um is under M1.a")
+    _require(w * h >= int(round(tech.RULES["M1.d"] * 1e6)), f"Metal1 {m1_w} x {m1_h} um is under M1.d")
+    _require(w2 >= rule("M2.a"), f"Metal2 width {m2_w} um is under M2.a")
+    _require(w2 * h2 >= int(round(tech.RULES["M2.d"] * 1e6)), f"Metal2 {m2_w} x {m2_h} um is under M2.d")
+    sides = sorted([w2 - v, h2 - v])
+    _require(sides[0] >= 2 * rule("M2.c") and sides[1] >= 2 * rule("M2.c1"),
+             f"Metal2 {m2_w} x {m2_h} um does not enclose Via1 (M2.c, M2.c1)")
     d = Drawing()
-    d.add("Via1", -v // 2, -v // 2, v - v // 2, v - v // 2)
-    d.add("Metal1", -w // 2, -h // 2, w - w // 2, h - h // 2)
-    d.add("Metal2", -nm(m2_w) // 2, -nm(m2_h) // 2, nm(m2_w) - nm(m2_w) // 2, nm(m2_h) - nm(m2_h) // 2)
+    for layer, (x0, x1), (y0, y1) in (("Via1", _centred(v), _centred(v)),
+                                      ("Metal1", _centred(w), _centred(h)),
+                                      ("Metal2", _centred(w2), _centred(h2))):
+        d.add(layer, x0, y0, x1, y1)
     d.width, d.height = w, h
     return d
 
@@ -215,7 +231,7 @@ def tie(kind, length, width=0.30, pitch=0.0):
     _grid("pitch", pitch)
     _require(pitch == 0 or nm(pitch) >= rule("Cnt.a") + rule("Cnt.b"), f"pitch {pitch} um is under Cnt.a + Cnt.b")
     d = Drawing()
-    x0, y0 = -ln // 2, -wn // 2
+    x0, y0 = _centred(ln)[0], _centred(wn)[0]
     d.add("Activ", x0, y0, x0 + ln, y0 + wn)
     cy = -rule("Cnt.a") // 2
     xs = contact_run(x0, x0 + ln, "center", nm(pitch))

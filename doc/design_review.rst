@@ -1,0 +1,221 @@
+=============
+Design review
+=============
+
+The architecture of the library (*garc slice library for IHP SG13G2:
+architecture*) was reviewed before design work began, and the findings are
+recorded in *Design review of the architecture*. This table keeps each finding
+with the fix that the project adopted, the test or run that covers it and its
+status. The library is at step 1 of the order of work (the architecture,
+section 11), which takes the PCells, garc_csprop_1, garc_csmux_1 and
+garc_endtap_1 through drc, lvs, pex, lef, original and abutment in sign-off.
+
+1 Findings of the architecture review
+=====================================
+
+The findings are listed below. R1 to R9 are serious and m1 to m13 are minor. A
+covering test that does not exist yet is marked with the step that brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+     - Status
+   * - R1
+     - The counters' logic runs start with RST_N low, which clears the preset at once. The upper block carries are then not simulated, and a block-2 mux with P and G swapped passes.
+     - Serious
+     - RST_N is held high through ``legal``. Runs start from 0xFB (8 bits) or 0xFFFB (16 bits) and count about nine hits. Reset is judged on garc_cntbit_1 and by the counter bench.
+     - signoff logic of garc_cnt8_csel and garc_cnt16_csel, and the cut_carry_strength fault.
+     - Not built yet. Comes with step 7, and the reset of garc_cntbit_1 with step 3. Extended by C2 and C6.
+   * - R2
+     - The first PFAL option fed the next count into a toggle slice (0x03 gave 0x07) and read levels that are valid for one quarter of the power-clock period, while HIT is unrelated to PC.
+     - Serious
+     - The option is synchronous to PC. Its levels are balanced to one final phase, garc_dbit_1 registers capture on a strobe from that phase, and a hit is held until the strobe. The part is reviewed before it is built.
+     - PFAL option bench with hits at random PC phases from a fixed seed, at tt and ss.
+     - Not built yet. Reviewed with step 6, bench with step 10. Extended by C3 and C4.
+   * - R3
+     - With PC held as a DC supply at ss, a PFAL sum slice leaves S between 0.10 V and 0.36 V where its Verilog model gives 1.
+     - Serious
+     - PC is a clock input in Verilog and Liberty, judged with ``precharge = "!PC"`` and ``legal = "(A ^ AN) & (B ^ BN)"``, first on one slice with ``signoff run --only logic``. The trapezoidal bench gives swing and energy.
+     - signoff logic of the PFAL slices, and the power-clock bench.
+     - Not built yet. Comes with step 6.
+   * - R4
+     - The first plan needed about 34 minutes on 8 cores, which grows to about 136 minutes on a 2-core machine against a limit of 60 minutes.
+     - Serious
+     - The budget is kept in core-minutes with 2 cores as the binding case. Characterisation runs the points of an arc in one ngspice process, takes rise and fall from one transient, bisects by step count and uses 3 by 3 constraint grids. PFAL slices are in slices.toml, and the ripple counters run only in the study bench.
+     - Stage times printed by CI, and a CI run on a 2-core machine.
+     - Stage times are printed by CI from step 1 for the stages that exist. Each later stage is measured in the step that adds it. No 2-core run has been made yet.
+   * - R5
+     - The paper's delay formula matched the 16-bit path within 2 % only because a propagate term half the real one offset a carry term 30 % too large.
+     - Serious
+     - 2t is mapped onto m SI to SO arcs of garc_csprop_1, and N(2tinv + t) onto N - 1 CI to CO arcs of garc_csmux_1 plus one C to T arc. Launch and capture stay outside the formula. Each term is compared with its measured arc.
+     - Term table of the delay study at tt and ss, with a hand calculation at one point.
+     - Not built yet. Comes with step 8.
+   * - R6
+     - An access point on Metal1 track k = 1 (y = 0.42 um) brings the pin's Metal1 within 0.055 um of the VSS rail, where M1.b needs 0.18 um.
+     - Serious
+     - Metal1 pin tracks are k = 2 to 7 (0.84 um to 2.94 um). The pin-access checker applies M1.b to the rails as well.
+     - signoff drc and abutment of the slices, and pin-access checker cases on k = 1 (must fail) and k = 2 (must pass).
+     - The step 1 slice layouts use k = 2 to 7, and signoff drc and abutment run on the slices in CI. The checker cases are not built yet and come with step 9.
+   * - R7
+     - A bit slice of 12.96 um cannot hold a toggle flip-flop with reset, which needs 36 to 42 transistors in about 26 gate columns at a contacted poly pitch of 0.51 um.
+     - Serious
+     - Width target 31 sites (14.88 um) and ceiling 35 sites (16.80 um). The area comparison is stated from the drawn width.
+     - The cntbit_area limit (63.504 um2) in signoff/slices.limits.toml, judged on the drawn cell.
+     - The ceiling is locked in the slice limits. The cell is not built yet and comes with step 3.
+   * - R8
+     - Between a bit slice and its propagate slice eight row nets (CK, RST_N, C, S, Q, T, H and L) fill the eight Metal3 tracks, and the PFAL row needs 11.
+     - Serious
+     - An endtap at each block start drives S(0) and G, so the tie nets stay local. The tiler holds one track table. Metal4 stays free, and the PFAL option may use Metal5 for its power-clock phases.
+     - Tiler test that each row net has a track and that no two stubs on one Metal2 track overlap.
+     - Not built yet. Comes with step 7.
+   * - R9
+     - At ss a 0.7 ns hit on a 16-bit row with about 95 fF on CK toggles bits 0 to 5 only, and 0x007F becomes 0x0040.
+     - Serious
+     - garc_hitlatch_1 drives the CK of a 16-bit row, and a minimum hit width is stated as an input requirement. A pulse former is not used because its one-shot output has no Liberty function for the logic check.
+     - Hit-width bench at ss swept across the minimum, in which each hit at or above it is counted once.
+     - Not built yet. Comes with step 5.
+   * - m1
+     - A Metal2 stub 0.71 um long has 0.142 um2, under the M2.d area of 0.144 um2.
+     - Minor
+     - Stubs are at least 0.72 um long.
+     - Tiler test of stub length, and signoff drc of the tiled counters.
+     - Not built yet. Comes with step 7.
+   * - m2
+     - The Metal2 tracks of OpenROAD-flow-scripts lie every 0.42 um from the die origin, so a 0.26 um pin meets a router track in one site position of seven.
+     - Minor
+     - The routed block uses a track script on the library grid (core origin plus 0.24 um, pitch 0.48 um).
+     - signoff drc and lvs of the routed block.
+     - Not built yet. Comes with step 4.
+   * - m3
+     - A cut drawn in the layout alone fails LVS before logic is reached, and a model written from the tiler's description would carry the cut too.
+     - Minor
+     - The cut is made in the tiler's description, and the counter model is written apart from it.
+     - The cut_carry_strength fault, which must fail signoff logic of garc_cnt8_csel.
+     - Not built yet. Comes with step 7.
+   * - m4
+     - The checker reads GDS and LEF, so a fault that rebuilds one of them is not seen, and a pin moved far past the limit does not test the limit.
+     - Minor
+     - The build of pin_off_track rewrites GDS and LEF. The checker tests add cases just inside and just past the limit.
+     - The pin_off_track fault and the checker's limit cases.
+     - Not built yet. Comes with step 9.
+   * - m5
+     - signoff expects a LEF for each cell of kind cells, the tiled counters included.
+     - Minor
+     - The tiler writes a CLASS BLOCK LEF for each counter.
+     - signoff lef on signoff/counters.toml.
+     - Not built yet. Comes with step 7.
+   * - m6
+     - A specify delay read from the tt table can lie outside the range of the ss table.
+     - Minor
+     - Specify delays are read at a grid point that lies inside each corner's table.
+     - Unit test of the table entry used.
+     - Not built yet. Comes with step 2.
+   * - m7
+     - A separate PFAL configuration would need a second routed block and its own locked limits.
+     - Minor
+     - The PFAL slices are listed in signoff/slices.toml.
+     - The slices sign-off run with the PFAL slices in it.
+     - Not built yet. Comes with step 6.
+   * - m8
+     - Adjacent SI and SO pins leave the Metal3 line ends of the chain 0.19 um apart, under 0.21 um.
+     - Minor
+     - SI and SO, and CI and CO, are at least two Metal2 tracks apart.
+     - signoff drc and abutment of the slices, and signoff drc of the tiled counters for the Metal3 line ends.
+     - The step 1 slice layouts keep the chain pins two tracks apart, and signoff drc and abutment run on the slices in CI. The Metal3 check comes with the counters in step 7.
+   * - m9
+     - Only LU.a was named, while the kit's main deck also holds LU.b for substrate ties.
+     - Minor
+     - Both rules are named in the kit rule table, and the tiler keeps each device within 19 um of a tie.
+     - Tiler test of the tie distance, and signoff drc of the tiled counters.
+     - Both rules are in the kit rule table from step 1. The tiler test comes with step 7.
+   * - m10
+     - Taps inserted by distance alone make the bit pitch irregular under the pixel matrix.
+     - Minor
+     - One tap pattern is chosen from the drawn widths and repeated in each block.
+     - Tiler test that each block repeats the pattern with the same bit positions.
+     - Not built yet. Comes with step 7.
+   * - m11
+     - A shutter edge inside the setup window of the hit latch at a HIT edge was not covered.
+     - Minor
+     - The hit-latch bench sweeps SHUT edges across HIT rising, and the datasheet states the hazard. C1 tightens this rule.
+     - Shutter-edge bench of garc_hitlatch_1.
+     - Not built yet. Comes with step 5.
+   * - m12
+     - PFAL levels need true and complement inputs, while the bit slice gives Q only.
+     - Minor
+     - garc_dbit_1 gives Q and QN.
+     - signoff lvs and logic of garc_dbit_1.
+     - Not built yet. Comes with step 6.
+   * - m13
+     - A cell added after the routed block was made would leave the block stale.
+     - Minor
+     - The Verilog of the routed block is generated from the cell list.
+     - The routed block instantiates each row slice of the cell list and passes drc and lvs in sign-off.
+     - Not built yet. Comes with step 4.
+
+2 Cases worked through the plan after the review
+================================================
+
+The cases below were found by reading the plan after the review, and none of
+them was simulated. Each holds for the plan as written. The rule adopted is a
+requirement that the part must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 20 7 22 13 10
+
+   * - No.
+     - Case
+     - Holds against the plan
+     - Severity
+     - Rule adopted
+     - Covered by
+     - Status
+   * - C1
+     - Count 0x7F with HIT low. SHUT falls just before HIT rises, inside the setup time of the hit latch, and CK becomes a runt pulse shorter than the minimum clock pulse of garc_cntbit_1. Each bit decides alone whether to toggle, so the count can end at 0x70 or 0x0F. Hits are asynchronous to the shutter, and the user cannot avoid the window.
+     - Yes, because the latched SHUT drives the AND gate with nothing to stop a slow or late resolution, and the minimum hit width does not bound the resulting CK pulse.
+     - Serious
+     - For any SHUT edge, CK is a full pulse (at least the minimum clock pulse of garc_cntbit_1 at ss with the row's CK load) or no pulse, and the count after a hit is the old count or the old count plus one. garc_hitlatch_1 holds CK low until its latch has resolved, and the resolving time is added to the minimum hit width.
+     - Shutter-edge bench sweeping SHUT through the setup window on garc_hitlatch_1 and on garc_cnt8_csel at 0x7F, at tt and ss. Each result must be 0x7F or 0x80.
+     - Not built yet, listed in signoff/pending. Comes with step 5 and step 7.
+   * - C2
+     - The tiler's description ties SI of bits 5, 6 and 7 high. Layout and schematic agree, LVS passes and the logic run from 0xFB passes, but in use 0x0F plus one hit gives 0xFF.
+     - Yes, because from 0xFB the carry into block 1 is 1 only at 0xFF, where the upper bits toggle anyway, and the 16-bit run likewise never drives a mux above block 0 with CI = 1 and P = 0.
+     - Serious
+     - The logic runs of each carry-select counter add a one-hit run from 2^k - 1 for each k from 0 to n - 1 beside the wrap run, so that each carry-strength link and each mux with CI = 1 and P = 0 is simulated. A second fault cuts S inside an upper block and must fail signoff logic.
+     - signoff logic of garc_cnt8_csel and garc_cnt16_csel with the added runs, and the upper-block carry-strength fault.
+     - Not built yet, listed in signoff/pending. Comes with step 7.
+   * - C3
+     - The eight PFAL levels (seven carry slices and a sum slice), at one phase each of four, take two power-clock periods. A hit in period 0 is captured in period 2, but period 1 computes 0 + 0 from the old Q, and its result overwrites the new count in period 3.
+     - Yes, because the plan strobes the registers in each period while the chain spans two periods, so a second wave started from the old Q follows the first.
+     - Serious
+     - The strobe interval covers the latency from Q through the last level to the strobe plus the period that brings the new Q to the first level, which is three power-clock periods for the 8-bit option. One hit is admitted per interval and Q is held between strobes. The datasheet states the resulting count rate, and the energy comparison uses it.
+     - PFAL option bench with hits in consecutive admission windows and at random phases from a fixed seed, at tt and ss, checking each count.
+     - Not built yet, listed in signoff/pending. Reviewed with the PFAL part in step 6, bench with step 10.
+   * - C4
+     - The option relies on the hit latch to hold a hit until the strobe. A hit that falls between two evaluations of the first PFAL level is lost, and a hit that stays high over three evaluations is counted three times.
+     - Yes, because garc_hitlatch_1 latches SHUT and not HIT, its CK falls with HIT, and it has no strobe or clear pin.
+     - Serious
+     - The rising edge of CK is captured in a garc_dbit_1 with D tied high, its output is synchronised to the power clock, and it is cleared through RST_N once the hit is counted. Each hit at or above the minimum hit width is counted once, and any time around the clear in which a hit can be lost is stated as an input requirement.
+     - PFAL option bench with hits shorter than one evaluation placed between evaluations and hits high over several evaluations, each counted once, at tt and ss.
+     - Not built yet, listed in signoff/pending. Reviewed with the PFAL part in step 6, bench with step 10.
+   * - C5
+     - 16-bit counter at 0x7FFE. A hit gives 0x7FFF and the carry starts through C(1), C(2) and C(3). A second hit of legal width after C(2) has risen but before C(3) has risen toggles bits 0 to 11 only and leaves 0x7000 instead of 0x8000. A short low time of HIT can also break the minimum low clock pulse of garc_cntbit_1.
+     - Yes, because the minimum hit width is the only input requirement on HIT, although the increment logic must settle between two hits.
+     - Serious
+     - The datasheet states a minimum rise-to-rise spacing and a minimum low time of HIT at ss as input requirements, measured on the full counter. The spacing covers launch, the longest toggle path and T setup, and the low time covers the minimum low clock pulse of garc_cntbit_1 with the row's CK load, each with margin.
+     - Hit-spacing bench at ss on garc_cnt16_csel, with the second hit following the step from 0x7FFE to 0x7FFF, and on garc_cnt8_csel from 0x7E to 0x7F, swept across both limits. Each pair at or above them must end at 0x8000 (0x80).
+     - Not built yet, listed in signoff/pending. Comes with step 5 and step 7.
+   * - C6
+     - The tiler's description ties RST_N of bit 7 high. LVS passes, and if the ngspice start state has Q7 at 0 the counter bench passes too, but in use the next frame starts from 0x80.
+     - Yes, because the logic runs hold RST_N high, the reset test covers garc_cntbit_1 alone, and the counter bench starts from reset without first setting any bit to 1.
+     - Minor
+     - The counter bench sets each bit to 1, pulses RST_N low with CK idle and requires each Q to be 0, for each tiled counter.
+     - Reset step of the counter bench on each tiled counter, at tt and ss.
+     - Not built yet, listed in signoff/pending. Comes with step 7.
