@@ -26,6 +26,9 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default="build")
     args = parser.parse_args(argv)
+    status = lef.main(["site", "--out", f"{args.out}/lef/garc_site.lef"])
+    if status:
+        return status
     for cell in args.cells:
         gds = f"{args.out}/gds/{cell}.gds"
         generator(cell).build(gds)

@@ -191,20 +191,45 @@ def write_lef(gds_path, cell, verilog_path, command):
     return "\n".join(lines)
 
 
+def write_site(command):
+    """The kit's CoreSite, for tools that read the slices without the kit's cell LEF."""
+    return "\n".join([
+        "# garc_site.lef : CoreSite of the slice rows",
+        f"# Generated from the row frame of the technology file by: {command}",
+        "",
+        "VERSION 5.8 ;",
+        "BUSBITCHARS \"[]\" ;",
+        "DIVIDERCHAR \"/\" ;",
+        "",
+        "SITE CoreSite",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {_um(tech.SITE_W)} BY {_um(tech.HEIGHT)} ;",
+        "END CoreSite",
+        "",
+        "END LIBRARY",
+        "",
+    ])
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m garc.lef", description="Write the LEF abstract of a slice.")
-    parser.add_argument("cell")
-    parser.add_argument("--gds", required=True)
-    parser.add_argument("--verilog", required=True)
+    parser.add_argument("cell", help="a slice, or 'site' for the CoreSite LEF")
+    parser.add_argument("--gds")
+    parser.add_argument("--verilog")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    command = f"python3 -m garc.lef {args.cell} --gds {args.gds} --verilog {args.verilog}"
+    if args.cell != "site" and not (args.gds and args.verilog):
+        parser.error("a slice needs --gds and --verilog")
+    command = f"python3 -m garc.lef {args.cell}"
+    if args.cell != "site":
+        command += f" --gds {args.gds} --verilog {args.verilog}"
     try:
-        text = write_lef(args.gds, args.cell, args.verilog, command)
+        text = write_site(command) if args.cell == "site" else write_lef(args.gds, args.cell, args.verilog, command)
     except LefError as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 1

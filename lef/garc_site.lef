@@ -1,4 +1,5 @@
-# garc_site.lef : the kit's CoreSite, for slices read without the kit's cell LEF
+# garc_site.lef : CoreSite of the slice rows
+# Generated from the row frame of the technology file by: python3 -m garc.lef site
 
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;

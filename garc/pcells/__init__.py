@@ -49,7 +49,6 @@ class Mos(_Declaration):
         ("nf",     db.PCellDeclarationHelper.TypeInt,    1),
         ("sd",     db.PCellDeclarationHelper.TypeString, "cc"),
         ("anchor", db.PCellDeclarationHelper.TypeString, "low"),
-        ("cmax",   db.PCellDeclarationHelper.TypeInt,    0),
     )
 
 
@@ -58,6 +57,7 @@ class PolyContact(_Declaration):
     parameters = (
         ("m1_w", db.PCellDeclarationHelper.TypeDouble, 0.26),
         ("m1_h", db.PCellDeclarationHelper.TypeDouble, 0.36),
+        ("wired", db.PCellDeclarationHelper.TypeBoolean, False),
     )
 
 

@@ -88,12 +88,12 @@ def _least_length(width):
 # sg13_lv_nmos and sg13_lv_pmos
 # ----------------------------------------------------------------------------
 
-def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", cmax=0):
+def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
     """A transistor with nf fingers in one Activ strip.
 
     sd holds one letter per source or drain region, left to right: c for a
-    contacted region, u for an uncontacted one. cmax limits the contacts of a
-    column (0: as many as fit), which frees Metal1 room at the other end.
+    contacted region, u for an uncontacted one, and 1 for a region with one
+    contact at the anchor, which frees Metal1 room at its other end.
     """
     _require(kind in ("n", "p"), f"kind must be 'n' or 'p', got {kind!r}")
     _require(isinstance(nf, int) and nf >= 1, f"nf must be a whole number of fingers >= 1, got {nf!r}")
@@ -105,11 +105,10 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", cmax=0):
     _require(nm(l) == nm(tech.DEVICES["length"]),
              f"l = {l} um: sg13_lv devices of this library are drawn at {tech.DEVICES['length']} um")
     sd = sd if sd is not None else "c" * (nf + 1)
-    _require(isinstance(sd, str) and len(sd) == nf + 1 and set(sd) <= {"c", "u"},
-             f"sd must have {nf + 1} letters of 'c' or 'u', got {sd!r}")
+    _require(isinstance(sd, str) and len(sd) == nf + 1 and set(sd) <= {"c", "u", "1"},
+             f"sd must have {nf + 1} letters of 'c', '1' or 'u', got {sd!r}")
     _require(anchor in ("low", "high", "center"), f"anchor must be low, high or center, got {anchor!r}")
-    _require(isinstance(cmax, int) and cmax >= 0, f"cmax must be a whole number >= 0, got {cmax!r}")
-    if "c" in sd:
+    if set(sd) - {"u"}:
         _require(contacts_in(nm(w)) >= 1,
                  f"w = {w} um is too narrow for a contact (Cnt.a + 2 Cnt.c = "
                  f"{tech.RULES['Cnt.a'] + 2 * tech.RULES['Cnt.c']:.2f} um)")
@@ -118,14 +117,14 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", cmax=0):
     x = 0
     for index, letter in enumerate(sd):
         end = index in (0, nf)
-        if letter == "c":
+        if letter in "c1":
             inner_left = rule("Cnt.c") if index == 0 else rule("Cnt.f")
             inner_right = rule("Cnt.c") if index == nf else rule("Cnt.f")
             cx = x + inner_left
             span = inner_left + rule("Cnt.a") + inner_right
             ys = contact_run(0, wn, anchor)
-            if cmax and len(ys) > cmax:
-                ys = ys[:cmax] if anchor != "high" else ys[-cmax:]
+            if letter == "1":
+                ys = ys[-1:] if anchor == "high" else ys[:1]
             for y in ys:
                 d.add("Cont", cx, y, cx + rule("Cnt.a"), y + rule("Cnt.a"))
             low = ys[0] - rule("M1.c1")
@@ -158,7 +157,7 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", cmax=0):
 # Contacts and Via1
 # ----------------------------------------------------------------------------
 
-def _metal_pad(m1_w, m1_h, inner):
+def _metal_pad(m1_w, m1_h, inner, wired=False):
     _grid("m1_w", m1_w)
     _grid("m1_h", m1_h)
     w, h = nm(m1_w), nm(m1_h)
@@ -166,14 +165,19 @@ def _metal_pad(m1_w, m1_h, inner):
     cap = max(w, h) - inner
     _require(side >= 2 * rule("M1.c") and cap >= 2 * rule("M1.c1"),
              f"Metal1 {m1_w} x {m1_h} um does not enclose the cut (M1.c, M1.c1)")
-    _require(w * h >= int(tech.RULES["M1.d"] * 1e6), f"Metal1 {m1_w} x {m1_h} um is under M1.d")
+    _require(wired or w * h >= int(round(tech.RULES["M1.d"] * 1e6)),
+             f"Metal1 {m1_w} x {m1_h} um is under M1.d")
     _require(min(w, h) >= rule("M1.a"), f"Metal1 {m1_w} x {m1_h} um is under M1.a")
     return w, h
 
 
-def poly_contact(m1_w=0.26, m1_h=0.36):
-    """GatPoly to Metal1 contact, centred on the origin."""
-    w, h = _metal_pad(m1_w, m1_h, rule("Cnt.a"))
+def poly_contact(m1_w=0.26, m1_h=0.36, wired=False):
+    """GatPoly to Metal1 contact, centred on the origin.
+
+    With wired set, the pad joins Metal1 wiring that meets M1.d, and only the
+    enclosure and width rules apply to the pad itself.
+    """
+    w, h = _metal_pad(m1_w, m1_h, rule("Cnt.a"), wired)
     d = Drawing()
     c, p = rule("Cnt.a") // 2, rule("Cnt.a") // 2 + rule("Cnt.d")
     d.add("Cont", -c, -c, c, c)
