@@ -219,3 +219,34 @@ requirement that the part must meet when it is built.
      - The counter bench sets each bit to 1, pulses RST_N low with CK idle and requires each Q to be 0, for each tiled counter.
      - Reset step of the counter bench on each tiled counter, at tt and ss.
      - Not built yet, listed in signoff/pending. Comes with step 7.
+
+3 Cases found while drawing the slices
+======================================
+
+The cases below were met while the first slices were drawn and signed off.
+Each changed the library or stands as an open row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - D1
+     - With the NWell from y = 1.74 um, a kit fill cell (sg13g2_fill_1, NWell from 1.75 um) placed between two slices leaves a 10 nm step on each side, which the kit's deck reports as an NW.b notch.
+     - Minor
+     - The NWell starts at 1.75 um, as in 69 of the kit's 83 cells with an NWell and in its fill cells. The PMOS bands keep NW.c from this edge.
+     - signoff abutment of the slices beside the kit's cells, in every flip.
+   * - D2
+     - Rail ties whose contacts are spread evenly over a cell's width meet the mirrored ties of the row above or below at another pitch, and the overlapping contacts merge into bars (CntB.a1, CntB.b, CntB.b2).
+     - Minor
+     - The ties of garc_endtap_1 place their contacts at x = 0.24 + 0.48 k um, the pitch of the kit's rail contacts, so that the contacts of any two cells that share a rail coincide.
+     - signoff abutment of garc_endtap_1 with itself and with the kit's cells.
+   * - D3
+     - The spec check of sign-off takes a slice's area at the bounding box of all its layers. The NWell 0.24 um past each side and up to 4.17 um, as in the kit's cells, makes garc_csprop_1 measure 18.96 um2 against its 18.144 um2 ceiling, although its placement area is 14.515 um2.
+     - Minor
+     - None in the layout. The item stands open in signoff/pending as a sign-off tool row, and the unit test of placement area compares each committed LEF size with its locked ceiling.
+     - tests/test_area.py, on the committed LEF of each slice.

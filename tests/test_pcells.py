@@ -303,3 +303,60 @@ def test_place_draws_the_returned_shapes(top, name, params):
 def test_place_contacts_every_region_by_default(top):
     drawing = pcells.place(top, "sg13_lv_nmos", 0, 0, w=0.5, nf=3)
     assert len(drawing.columns) == 4 and None not in drawing.columns
+
+
+# ----------------------------------------------------------------------------
+# Region lengths, single contacts and Metal1 growth
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("params, message", [
+    pytest.param(dict(nf=2, sd="ccc", spans="0,0.375,0"), "contacted minimum",   id="inner-contacted"),
+    pytest.param(dict(nf=2, sd="ccc", spans="0.335,0,0"), "contacted minimum",   id="end-contacted"),
+    pytest.param(dict(nf=2, sd="cuc", spans="0,0.175,0"), "uncontacted minimum", id="inner-uncontacted"),
+    pytest.param(dict(nf=2, sd="ucc", spans="0.225,0,0"), "uncontacted minimum", id="end-uncontacted"),
+    pytest.param(dict(nf=2, sd="ccc", spans="0,0.4"),     "3 lengths",           id="count"),
+    pytest.param(dict(nf=2, sd="ccc", spans="0,x,0"),     "not a number",        id="garbled"),
+    pytest.param(dict(nf=2, sd="ccc", spans="0,0.4001,0"), "grid",               id="off-grid"),
+    pytest.param(dict(nf=1, sd="cc", grow="up"),          "grow must be",        id="grow"),
+    pytest.param(dict(nf=1, sd="c2"),                     "letters",             id="sd-letter"),
+])
+def test_region_options_past_limit_are_refused(params, message):
+    with pytest.raises(PCellError, match=message):
+        mos("n", 0.7, **params)
+
+
+@pytest.mark.parametrize("params", [
+    pytest.param(dict(nf=2, sd="ccc", spans="0,0.38,0"),    id="inner-contacted"),
+    pytest.param(dict(nf=2, sd="ccc", spans="0.34,0,0.34"), id="end-contacted"),
+    pytest.param(dict(nf=2, sd="cuc", spans="0,0.18,0"),    id="inner-uncontacted"),
+    pytest.param(dict(nf=2, sd="ucu", spans="0.23,0,0.23"), id="end-uncontacted"),
+])
+def test_region_options_at_limit_are_accepted(params):
+    assert mos("n", 0.7, **params).width == mos("n", 0.7, nf=2, sd=params["sd"]).width
+
+
+def test_lengthened_region_centres_its_contacts():
+    drawing = mos("n", 0.7, nf=2, sd="ccc", spans="0,0.60,0")
+    left, right = drawing.gates
+    column = drawing.columns[1]
+    assert right[0] - left[1] == 600
+    assert column[0] - left[1] == right[0] - column[1]
+
+
+@pytest.mark.parametrize("anchor, keep", [("low", 0), ("high", -1)])
+def test_single_contact_sits_at_the_anchor(anchor, keep):
+    full = [b for b in boxes(mos("n", 1.2, sd="cc", anchor=anchor), "Cont") if b.x0 < 300]
+    one = [b for b in boxes(mos("n", 1.2, sd="1c", anchor=anchor), "Cont") if b.x0 < 300]
+    assert len(full) > 1 and len(one) == 1
+    assert one[0] == sorted(full, key=lambda b: b.y0)[keep]
+
+
+@pytest.mark.parametrize("grow", ["low", "high", "center"])
+def test_short_column_grows_towards_its_side(grow):
+    drawing = mos("n", 0.4, sd="cc", grow=grow)
+    contact = min(boxes(drawing, "Cont"), key=lambda b: b.x0)
+    column = drawing.columns[0]
+    below, above = contact.y0 - column[2], column[3] - contact.y1
+    assert (column[3] - column[2]) * rule("Cnt.a") >= M1_AREA
+    expected = {"low": below > above, "high": above > below, "center": abs(above - below) <= 5}
+    assert expected[grow]

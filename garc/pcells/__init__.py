@@ -49,6 +49,8 @@ class Mos(_Declaration):
         ("nf",     db.PCellDeclarationHelper.TypeInt,    1),
         ("sd",     db.PCellDeclarationHelper.TypeString, "cc"),
         ("anchor", db.PCellDeclarationHelper.TypeString, "low"),
+        ("spans",  db.PCellDeclarationHelper.TypeString, ""),
+        ("grow",   db.PCellDeclarationHelper.TypeString, "center"),
     )
 
 

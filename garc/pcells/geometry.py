@@ -88,12 +88,32 @@ def _least_length(width):
 # sg13_lv_nmos and sg13_lv_pmos
 # ----------------------------------------------------------------------------
 
-def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
+def _spans(spans, count):
+    """Region lengths in nm from a comma-separated string of um; 0 keeps the minimum."""
+    if spans in (None, ""):
+        return [0] * count
+    items = spans.split(",") if isinstance(spans, str) else list(spans)
+    _require(len(items) == count, f"spans must have {count} lengths, got {spans!r}")
+    lengths = []
+    for item in items:
+        try:
+            value = float(item)
+        except (TypeError, ValueError):
+            raise PCellError(f"spans entry {item!r} is not a number") from None
+        _grid("spans entry", value)
+        lengths.append(nm(value))
+    return lengths
+
+
+def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", spans="", grow="center"):
     """A transistor with nf fingers in one Activ strip.
 
     sd holds one letter per source or drain region, left to right: c for a
     contacted region, u for an uncontacted one, and 1 for a region with one
-    contact at the anchor, which frees Metal1 room at its other end.
+    contact at the anchor, which frees Metal1 room at its other end. spans
+    may lengthen regions past their rule minimum; a lengthened contacted
+    region has its contacts centred. grow is the side (center, low or high)
+    towards which a short contact column's Metal1 is lengthened to meet M1.d.
     """
     _require(kind in ("n", "p"), f"kind must be 'n' or 'p', got {kind!r}")
     _require(isinstance(nf, int) and nf >= 1, f"nf must be a whole number of fingers >= 1, got {nf!r}")
@@ -108,6 +128,8 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
     _require(isinstance(sd, str) and len(sd) == nf + 1 and set(sd) <= {"c", "u", "1"},
              f"sd must have {nf + 1} letters of 'c', '1' or 'u', got {sd!r}")
     _require(anchor in ("low", "high", "center"), f"anchor must be low, high or center, got {anchor!r}")
+    _require(grow in ("low", "high", "center"), f"grow must be low, high or center, got {grow!r}")
+    lengths = _spans(spans, nf + 1)
     if set(sd) - {"u"}:
         _require(contacts_in(nm(w)) >= 1,
                  f"w = {w} um is too narrow for a contact (Cnt.a + 2 Cnt.c = "
@@ -120,8 +142,15 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
         if letter in "c1":
             inner_left = rule("Cnt.c") if index == 0 else rule("Cnt.f")
             inner_right = rule("Cnt.c") if index == nf else rule("Cnt.f")
-            cx = x + inner_left
             span = inner_left + rule("Cnt.a") + inner_right
+            cx = x + inner_left
+            if lengths[index]:
+                _require(lengths[index] >= span,
+                         f"spans entry {index} = {lengths[index] / 1000} um is under the contacted "
+                         f"minimum {span / 1000} um")
+                cx = x + (lengths[index] - rule("Cnt.a")) // 2
+                cx -= cx % nm(tech.GRID)
+                span = lengths[index]
             ys = contact_run(0, wn, anchor)
             if letter == "1":
                 ys = ys[-1:] if anchor == "high" else ys[:1]
@@ -131,13 +160,23 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low"):
             high = ys[-1] + rule("Cnt.a") + rule("M1.c1")
             need = _least_length(rule("Cnt.a"))
             if high - low < need:
-                grow = need - (high - low)
-                low -= grow // 2
-                high += grow - grow // 2
+                extra = need - (high - low)
+                if grow == "low":
+                    low -= extra
+                elif grow == "high":
+                    high += extra
+                else:
+                    low -= extra // 2
+                    high += extra - extra // 2
             d.add("Metal1", cx, low, cx + rule("Cnt.a"), high)
             d.columns.append((cx, cx + rule("Cnt.a"), low, high))
         else:
             span = rule("Act.c") if end else rule("Gat.b")
+            if lengths[index]:
+                _require(lengths[index] >= span,
+                         f"spans entry {index} = {lengths[index] / 1000} um is under the uncontacted "
+                         f"minimum {span / 1000} um")
+                span = lengths[index]
             d.columns.append(None)
         x += span
         if index < nf:
