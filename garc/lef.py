@@ -123,8 +123,7 @@ def abstract(gds_path, cell, verilog_path):
     for name in expected:
         port = db.Region()
         for point in labels[name]:
-            touched = [p for p in pin_shapes.each() if p.inside(db.Point(point)) or
-                       p.bbox().contains(db.Point(point)) and p.is_box()]
+            touched = [p for p in pin_shapes.each() if p.inside(db.Point(point))]
             if not touched:
                 raise LefError(f"{cell}: label {name} at {point} lies on no Metal1 pin shape")
             port.insert(touched)

@@ -3,7 +3,8 @@
 # ============================================================================
 
 from garc import pcells, tech
-from garc.frame import Slice
+from garc.frame import PIN_WIDTH, Slice
+from garc.tech import rule
 
 SITES = 8
 
@@ -62,7 +63,7 @@ def build(path):
     op_vdd, op_co = op.columns
     n_top = N_Y + round(N_W * 1000)
     p_top = P_Y + round(P_W * 1000)
-    gap = (n_top + 180, P_Y - 180)
+    gap = (n_top + rule("Gat.c"), P_Y - rule("Gat.c"))
 
     # ------------------------------------------------------------------------
     # Supplies
@@ -77,7 +78,7 @@ def build(path):
     # ------------------------------------------------------------------------
     for gate in (g_inv, g_g, g_p):
         s.poly(gate[0], gap[0], gate[1], gap[1])
-    s.poly(g_out[0], N_Y + round(OUT_N_W * 1000) + 180, g_out[1], gap[1])
+    s.poly(g_out[0], N_Y + round(OUT_N_W * 1000) + rule("Gat.c"), g_out[1], gap[1])
 
     # ------------------------------------------------------------------------
     # CI
@@ -97,14 +98,15 @@ def build(path):
     # ------------------------------------------------------------------------
     # inverter output strap
     s.m1(n_cib[0], n_cib[3], n_cib[1], CIB_TRACK[1])
-    s.m1(CIB_STRAP[0], CIB_TRACK[0], CIB_STRAP[1], p_cib[2] + 160)
+    s.m1(CIB_STRAP[0], CIB_TRACK[0], CIB_STRAP[1], p_cib[2] + rule("Cnt.a"))
 
     # G-stack select NMOS gate
     sel_x = (g_sel[0] + g_sel[1]) // 2
     s.poly(g_sel[0], n_top, g_sel[1], SEL_CONT)
     pcells.place(cell, "poly_contact", sel_x, SEL_CONT, m1_w=0.16, m1_h=0.26, wired=True)
-    s.m1(CIB_STRAP[0], CIB_TRACK[0], sel_x + 80, CIB_TRACK[1])
-    s.m1(sel_x - 80, CIB_TRACK[0], sel_x + 80, SEL_CONT + 130)
+    half = rule("Cnt.a") // 2
+    s.m1(CIB_STRAP[0], CIB_TRACK[0], sel_x + half, CIB_TRACK[1])
+    s.m1(sel_x - half, CIB_TRACK[0], sel_x + half, SEL_CONT + half + rule("M1.c1"))
 
     # P-stack select PMOS gate, by a line over the PMOS from beside the strip
     pad = (STRIP_X - 140, STRIP_X + 160)
@@ -113,8 +115,8 @@ def build(path):
     s.poly(pad[0], CIB_LINE[0], g_cis[1], CIB_LINE[1])
     s.poly(g_cis[0], p_top, g_cis[1], CIB_LINE[1])
     pcells.place(cell, "poly_contact", *cont, m1_w=0.26, m1_h=0.16, wired=True)
-    s.m1(cont[0] - 130, cont[1] - 80, p_cib[1], cont[1] + 80)
-    s.m1(p_cib[0], p_cib[3], p_cib[1], cont[1] + 80)
+    s.m1(cont[0] - PIN_WIDTH // 2, cont[1] - half, p_cib[1], cont[1] + half)
+    s.m1(p_cib[0], p_cib[3], p_cib[1], cont[1] + half)
 
     # ------------------------------------------------------------------------
     # G and P
@@ -134,7 +136,7 @@ def build(path):
     s.m1(p_x[0], X_HIGH[0], X_RISE[1], X_HIGH[1])
     s.m1(X_RISE[0], X_LOW[0], X_RISE[1], X_HIGH[1])
     pcells.place(cell, "poly_contact", *OUT_CONT)
-    s.m1(X_RISE[0], OUT_CONT[1] - 80, OUT_CONT[0], OUT_CONT[1] + 80)
+    s.m1(X_RISE[0], OUT_CONT[1] - half, OUT_CONT[0], OUT_CONT[1] + half)
 
     # ------------------------------------------------------------------------
     # CO

@@ -4,6 +4,7 @@
 
 from garc import pcells
 from garc.frame import Slice
+from garc.tech import rule
 
 SITES = 8
 
@@ -33,7 +34,8 @@ def build(path):
 
     o1, q, si1 = nl.gates
     si2, c, o2 = nr.gates
-    top_n, bottom_p = N_Y + nl.height, P_Y - 180
+    top_n, bottom_p = N_Y + nl.height, P_Y - rule("Gat.c")
+    cut, pad = rule("Cnt.a"), rule("Cnt.d")
 
     # supplies
     for column in (nl.columns[1], nr.columns[2]):
@@ -52,28 +54,28 @@ def build(path):
     # internal nodes: NMOS drain, PMOS drain and inverter input
     for nmos_col, pmos_col, gate, side in ((nl.columns[3], pl.columns[2], o1, 1),
                                            (nr.columns[0], pr.columns[1], o2, -1)):
-        cx = gate[1] - 30 if side > 0 else gate[0] + 30 - 160
-        pcells.place(s.cell, "poly_contact", cx + 80, sum(LOW) // 2, m1_w=0.16, m1_h=0.26, wired=True)
-        s.poly(min(gate[0], cx - 70), LOW[0] - 70, max(gate[1], cx + 230), LOW[1] + 70)
+        cx = gate[1] - 30 if side > 0 else gate[0] + 30 - cut
+        pcells.place(s.cell, "poly_contact", cx + cut // 2, sum(LOW) // 2, m1_w=0.16, m1_h=0.26, wired=True)
+        s.poly(min(gate[0], cx - pad), LOW[0] - pad, max(gate[1], cx + cut + pad), LOW[1] + pad)
         s.m1(nmos_col[0], nmos_col[2], nmos_col[1], LOW[1])
         s.m1(pmos_col[0], LOW[0], pmos_col[1], pmos_col[3])
-        s.m1(min(cx, nmos_col[0]), LOW[0], max(cx + 160, nmos_col[1]), LOW[1])
+        s.m1(min(cx, nmos_col[0]), LOW[0], max(cx + cut, nmos_col[1]), LOW[1])
 
     # inputs Q and C: upper contact beside the pin bar
     for gate, track, side in ((q, 1, 1), (c, 6, -1)):
         x = s.pin("Q" if side > 0 else "C", track, CONTACT_UP - 110, 2300)
-        cx = x + 130 if side > 0 else x - 130 - 160
-        pcells.place(s.cell, "poly_contact", cx + 80, CONTACT_UP + 80, m1_w=0.16, m1_h=0.26, wired=True)
-        s.poly(min(gate[0], cx - 70), CONTACT_UP - 70, max(gate[1], cx + 230), CONTACT_UP + 230)
+        cx = x + 130 if side > 0 else x - 130 - cut
+        pcells.place(s.cell, "poly_contact", cx + cut // 2, CONTACT_UP + cut // 2, m1_w=0.16, m1_h=0.26, wired=True)
+        s.poly(min(gate[0], cx - pad), CONTACT_UP - pad, max(gate[1], cx + cut + pad), CONTACT_UP + cut + pad)
 
     # carry strength SI: one poly net bridging both halves
-    bridge = (CONTACT_UP - 70, CONTACT_UP + 60)
+    bridge = (CONTACT_UP - pad, CONTACT_UP - pad + rule("Gat.a"))
     s.poly(si1[0], bridge[0], si2[1], bridge[1])
     s.poly(si1[0], top_n, si1[1], bridge[1])
     s.poly(si2[0], top_n, si2[1], bridge[1])
     for gate in (pl.gates[2], pr.gates[0]):
         s.poly(gate[0], bridge[0], gate[1], bottom_p)
-    x = s.pin("SI", 3, LOW[1] + 180, 2300)
-    pcells.place(s.cell, "poly_contact", x, CONTACT_UP + 80, m1_w=0.26, m1_h=0.36)
+    x = s.pin("SI", 3, LOW[1] + rule("M1.b"), 2300)
+    pcells.place(s.cell, "poly_contact", x, CONTACT_UP + cut // 2, m1_w=0.26, m1_h=0.36)
 
     return s.write(path)
