@@ -45,7 +45,7 @@ lef-commit: views
 # Checks
 # ----------------------------------------------------------------------------
 
-check: test signoff pending
+check: test signoff
 
 test: $(VENV)/ready
 	$(STAGE) $(PYTHON) -m pytest -q tests

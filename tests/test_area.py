@@ -38,7 +38,7 @@ def test_slice_is_under_its_ceiling(cell):
 
 
 # ----------------------------------------------------------------------------
-# Limits
+# Limits, missing and garbled inputs
 # ----------------------------------------------------------------------------
 
 def test_at_ceiling_passes(tmp_path):
@@ -46,60 +46,30 @@ def test_at_ceiling_passes(tmp_path):
     assert area.judge("garc_x_1", path, limits(tmp_path, ROW))[0] == pytest.approx(18.144)
 
 
-def test_one_site_past_ceiling_fails(tmp_path):
-    path = lef(tmp_path, "garc_x_1", 5.28, 3.78)
-    with pytest.raises(area.AreaError, match="over the ceiling"):
-        area.judge("garc_x_1", path, limits(tmp_path, ROW))
+MACRO_TEXT = "MACRO garc_x_1\n  CLASS CORE ;\n  SIZE {size} ;\nEND garc_x_1\n"
+NO_SIZE    = "MACRO garc_x_1\n  CLASS CORE ;\nEND garc_x_1\n"
+NO_MAX     = '[[spec]]\nname = "x_area"\nfigure = "garc_x_1.area_um2"\nmin = 1.0\n'
+
+REFUSED = [
+    pytest.param("garc_x_1", MACRO_TEXT.format(size="5.28 BY 3.78"), ROW, "over the ceiling",  id="one-site-past"),
+    pytest.param("garc_x_1", MACRO_TEXT.format(size="4.805 BY 3.78"), ROW, "over the ceiling", id="just-past"),
+    pytest.param("garc_x_1", None, ROW, "cannot read LEF",                                      id="missing-lef"),
+    pytest.param("garc_x_1", MACRO_TEXT.replace("garc_x_1", "garc_y_1").format(size="4.8 BY 3.78"), ROW,
+                 "no MACRO garc_x_1",                                                           id="other-macro"),
+    pytest.param("garc_x_1", MACRO_TEXT.format(size="4,8 BY 3.78"), ROW, "unreadable SIZE",    id="garbled-size"),
+    pytest.param("garc_x_1", NO_SIZE, ROW, "one SIZE line",                                     id="missing-size"),
+    pytest.param("garc_z_1", MACRO_TEXT.replace("garc_x_1", "garc_z_1").format(size="1.92 BY 3.78"), ROW,
+                 "no area ceiling for garc_z_1",                                                id="no-ceiling"),
+    pytest.param("garc_x_1", MACRO_TEXT.format(size="4.8 BY 3.78"), "[[spec]\nmax = ", "cannot read limits",
+                 id="garbled-limits"),
+    pytest.param("garc_x_1", MACRO_TEXT.format(size="4.8 BY 3.78"), NO_MAX, "has no max",     id="row-without-max"),
+]
 
 
-def test_just_past_ceiling_fails(tmp_path):
-    path = lef(tmp_path, "garc_x_1", 4.805, 3.78)
-    with pytest.raises(area.AreaError, match="over the ceiling"):
-        area.judge("garc_x_1", path, limits(tmp_path, ROW))
-
-
-# ----------------------------------------------------------------------------
-# Missing and garbled inputs
-# ----------------------------------------------------------------------------
-
-def test_missing_lef_fails(tmp_path):
-    with pytest.raises(area.AreaError, match="cannot read LEF"):
-        area.judge("garc_x_1", tmp_path / "absent.lef", limits(tmp_path, ROW))
-
-
-def test_lef_without_the_macro_fails(tmp_path):
-    path = lef(tmp_path, "garc_y_1", 4.8, 3.78)
-    with pytest.raises(area.AreaError, match="no MACRO garc_x_1"):
-        area.judge("garc_x_1", path, limits(tmp_path, ROW))
-
-
-def test_garbled_size_fails(tmp_path):
-    path = lef(tmp_path, "garc_x_1", "4,8", 3.78)
-    with pytest.raises(area.AreaError, match="unreadable SIZE"):
-        area.judge("garc_x_1", path, limits(tmp_path, ROW))
-
-
-def test_missing_size_fails(tmp_path):
-    path = tmp_path / "garc_x_1.lef"
-    path.write_text("MACRO garc_x_1\n  CLASS CORE ;\nEND garc_x_1\n")
-    with pytest.raises(area.AreaError, match="one SIZE line"):
-        area.judge("garc_x_1", path, limits(tmp_path, ROW))
-
-
-def test_cell_without_ceiling_fails(tmp_path):
-    path = lef(tmp_path, "garc_z_1", 1.92, 3.78)
-    with pytest.raises(area.AreaError, match="no area ceiling for garc_z_1"):
-        area.judge("garc_z_1", path, limits(tmp_path, ROW))
-
-
-def test_garbled_limits_fail(tmp_path):
-    path = lef(tmp_path, "garc_x_1", 4.8, 3.78)
-    with pytest.raises(area.AreaError, match="cannot read limits"):
-        area.judge("garc_x_1", path, limits(tmp_path, "[[spec]\nmax = "))
-
-
-def test_ceiling_row_without_max_fails(tmp_path):
-    path = lef(tmp_path, "garc_x_1", 4.8, 3.78)
-    text = '[[spec]]\nname = "x_area"\nfigure = "garc_x_1.area_um2"\nmin = 1.0\n'
-    with pytest.raises(area.AreaError, match="has no max"):
-        area.judge("garc_x_1", path, limits(tmp_path, text))
+@pytest.mark.parametrize("cell, lef_text, limits_text, message", REFUSED)
+def test_refused(tmp_path, cell, lef_text, limits_text, message):
+    path = tmp_path / f"{cell}.lef"
+    if lef_text is not None:
+        path.write_text(lef_text)
+    with pytest.raises(area.AreaError, match=message):
+        area.judge(cell, path, limits(tmp_path, limits_text))

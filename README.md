@@ -24,8 +24,8 @@ make check
 
 The library is signed off by the `signoff` command. Only a run whose last line
 reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing
-item stands in `signoff/pending` with its reason, and `make check` prints that
-list at its end.
+item stands in `signoff/pending` with its reason. CI prints that list at its
+end, and `make pending` prints it while working.
 
 ## 2 Cells
 
