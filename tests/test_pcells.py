@@ -360,3 +360,10 @@ def test_short_column_grows_towards_its_side(grow):
     assert (column[3] - column[2]) * rule("Cnt.a") >= M1_AREA
     expected = {"low": below > above, "high": above > below, "center": abs(above - below) <= 5}
     assert expected[grow]
+
+
+def test_wired_column_keeps_to_its_contact():
+    drawing = mos("n", 0.4, sd="cc", grow="none")
+    contact = min(boxes(drawing, "Cont"), key=lambda b: b.x0)
+    column = drawing.columns[0]
+    assert (column[2], column[3]) == (contact.y0 - rule("M1.c1"), contact.y1 + rule("M1.c1"))

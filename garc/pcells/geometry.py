@@ -128,7 +128,7 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", spans="", grow="center"):
     _require(isinstance(sd, str) and len(sd) == nf + 1 and set(sd) <= {"c", "u", "1"},
              f"sd must have {nf + 1} letters of 'c', '1' or 'u', got {sd!r}")
     _require(anchor in ("low", "high", "center"), f"anchor must be low, high or center, got {anchor!r}")
-    _require(grow in ("low", "high", "center"), f"grow must be low, high or center, got {grow!r}")
+    _require(grow in ("low", "high", "center", "none"), f"grow must be low, high, center or none, got {grow!r}")
     lengths = _spans(spans, nf + 1)
     if set(sd) - {"u"}:
         _require(contacts_in(nm(w)) >= 1,
@@ -159,7 +159,7 @@ def mos(kind, w, l=0.13, nf=1, sd=None, anchor="low", spans="", grow="center"):
             low = ys[0] - rule("M1.c1")
             high = ys[-1] + rule("Cnt.a") + rule("M1.c1")
             need = _least_length(rule("Cnt.a"))
-            if high - low < need:
+            if high - low < need and grow != "none":
                 extra = need - (high - low)
                 if grow == "low":
                     low -= extra
