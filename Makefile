@@ -2,7 +2,7 @@
 # Makefile : build and check the garc slice library
 # ============================================================================
 
-CELLS     := garc_csprop_1 garc_csmux_1 garc_endtap_1
+CELLS     := garc_cntbit_1 garc_csprop_1 garc_csmux_1 garc_endtap_1
 CORNERS   := garc_tt_1p20V_25C garc_ss_1p08V_125C
 VENV      := build/venv
 PYTHON    := $(VENV)/bin/python
@@ -36,7 +36,7 @@ $(VENV)/ready: requirements.txt
 # Layouts and LEF abstracts
 # ----------------------------------------------------------------------------
 
-build/gds/%.gds build/lef/%.lef: cells/$$*/layout.py cells/$$*/$$*.v $(SOURCES) $(VENV)/ready
+build/gds/%.gds build/lef/%.lef: cells/$$*/layout.py $$(wildcard cells/$$*/wiring.toml) cells/$$*/$$*.v $(SOURCES) $(VENV)/ready
 	$(PYTHON) -m garc.build $*
 
 build/lef/garc_site.lef: $(SOURCES) $(VENV)/ready

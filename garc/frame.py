@@ -10,6 +10,7 @@ from garc import tech
 from garc.tech import nm, rule
 
 PIN_WIDTH = 260
+VSS_PSD   = 180             # half height of the pSD band on the VSS edge (nm)
 
 
 class LayoutError(Exception):
@@ -31,6 +32,10 @@ class Slice:
         self.box("NWell", -tech.NWELL_SIDE, tech.NWELL_BOTTOM, w + tech.NWELL_SIDE, tech.NWELL_TOP)
         if psd_band:
             self.box("pSD", -70, psd_band[0], w + 70, psd_band[1])
+        # pSD along the VSS edge, as the kit's cells carry it: the substrate
+        # tie of a kit fill cell beside a slice holds only 0.22 um2 of pSD of
+        # its own, under the 0.25 um2 of pSD.k, and meets this band
+        self.box("pSD", -70, -VSS_PSD, w + 70, VSS_PSD)
         self.rail("VSS", -r, r)
         self.rail("VDD", h - r, h + r)
 

@@ -241,7 +241,7 @@ def test_missing_file_fails(tmp_path, capsys, missing, reason):
 
 
 @pytest.mark.parametrize("pattern, new, reason", [
-    (r"max_capacitance : [^;]+;",        "max_capacitance : 0;",        "SO is not positive"),
+    (r"(pin \(SO\) \{[^}]*?)max_capacitance : [^;]+;", r"\1max_capacitance : 0;", "SO is not positive"),
     (r"default_max_transition : [^;]+;", "default_max_transition : x;", "default_max_transition is not a number"),
     (r"nom_temperature : [^;]+;",        "nom_temperature : 25;",       "nom_temperature is 25, not 125"),
 ])

@@ -6,6 +6,7 @@ import pytest
 
 from garc.char import CharError, cell, flop, search, spice, stimulus
 
+from garc.char import arcs
 from garc.char.arcs import CAP_POINT, LOADS, SETTLE_TOLERANCE, SLEWS
 from conftest import fake_ngspice
 
@@ -58,6 +59,14 @@ def test_windows_grow_with_slew_and_load(runs):
     sharp, slow = clock.windows((0, 0)), clock.windows((6, 6))
     assert sharp[0] == slow[0] == stimulus.LEAD
     assert slow[1] - slow[0] > sharp[1] - sharp[0]
+
+
+def test_flop_window_outlasts_a_gate_window(runs):
+    clock = named(runs, "CK-edges")
+    sharp = clock.windows((0, 0))
+    gate = arcs.ramp(SLEWS[0]) + arcs.hold(LOADS[0])
+    assert sharp[1] - sharp[0] == pytest.approx(gate + flop.FLOP_SETTLE)
+    assert flop.FLOP_SETTLE >= 0.5
 
 
 # ----------------------------------------------------------------------------
@@ -357,3 +366,36 @@ def test_error_on_clean_exit_fails(tmp_path, monkeypatch, kit, runs):
     fake_ngspice(tmp_path, monkeypatch, edge_log(clock) + "Error: unknown model type sg13_lv_nmos")
     with pytest.raises(CharError, match="ngspice: Error: unknown model type"):
         clock.execute(tmp_path / "run")
+
+
+# ----------------------------------------------------------------------------
+# Leakage operating points from stored voltages
+# ----------------------------------------------------------------------------
+
+def test_stored_voltages_become_nodesets(tmp_path):
+    path = tmp_path / "state0.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(q) = 1.2\n.ic v(xdut.s) = 0\n")
+    assert flop.nodeset(path) == ".nodeset v(q) = 1.2\n.nodeset v(xdut.s) = 0\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    pytest.param(None, "is missing", id="missing"),
+    pytest.param("* no voltages\n", "holds no node voltages", id="empty"),
+])
+def test_stored_voltages_missing_or_empty_fail(tmp_path, text, message):
+    path = tmp_path / "state0.ic"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(CharError, match=message):
+        flop.nodeset(path)
+
+
+def test_leak_operating_points_start_from_nodesets(tmp_path, runs):
+    leak = named(runs, "leakage")
+    for at in range(len(leak.states)):
+        (tmp_path / f"state{at}.ic").write_text(".ic v(q) = 0\n")
+    files = leak.op_files(tmp_path)
+    deck = files.pop("deck.sp")
+    assert deck.count("\nop\n") == len(leak.states) == 12
+    assert '.include "state0.ns"' in files["op0.sp"] and ".ic" not in files["state0.ns"]
+    assert "wrnodev" in leak.files()["deck.sp"] and "\nop\n" not in leak.files()["deck.sp"]

@@ -106,7 +106,8 @@ def test_sdf_condition():
 
 def test_committed_library_reads():
     found = liberty.read(tech.ROOT / "lib" / "garc_tt_1p20V_25C.lib")
-    assert [group["name"] for group in liberty.children(found, "cell")] == ["garc_csprop_1", "garc_csmux_1", "garc_endtap_1"]
+    assert [group["name"] for group in liberty.children(found, "cell")] == \
+        ["garc_cntbit_1", "garc_csprop_1", "garc_csmux_1", "garc_endtap_1"]
 
 
 # ----------------------------------------------------------------------------

@@ -187,6 +187,11 @@ def test_committed_delays_are_library_entries(path, typical):
     header = re.search(r"^// Delays at input slew (\S+) ns and load (\S+) pF\.$", text, re.M)
     specified = {(related, output): (rise, fall) for related, output, rise, fall
                  in re.findall(r"^\s+\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\);$", text, re.M)}
+    # flip-flop arcs: a clock edge with both delays, a clear with its fall only
+    specified.update({(related, output): (rise, fall) for related, output, rise, fall in re.findall(
+        r"^\s+\((?:posedge|negedge) (\w+) => \((\w+) \+: [^)]*\)\) = \(([-\d.]+), ([-\d.]+)\);$", text, re.M)})
+    specified.update({(related, output): (None, fall) for related, output, fall in re.findall(
+        r"^\s+\((?:posedge|negedge) (\w+) => \((\w+) \+: [^)]*\)\) = ([-\d.]+);$", text, re.M)})
     if not typical[cell]:
         assert header is None and not specified and "// The cell has no timing arc." in text
         return
@@ -195,8 +200,13 @@ def test_committed_delays_are_library_entries(path, typical):
     assert set(specified) == set(typical[cell])
     for arc, (rise, fall) in specified.items():
         tables = typical[cell][arc]
-        i, j = tables["cell_rise"]["index_1"].index(slew), tables["cell_rise"]["index_2"].index(load)
-        assert (rise, fall) == (f"{tables['cell_rise']['values'][i][j]:.3f}", f"{tables['cell_fall']['values'][i][j]:.3f}")
+        first = tables.get("cell_rise", tables["cell_fall"])
+        i, j = first["index_1"].index(slew), first["index_2"].index(load)
+        if rise is None:
+            assert "cell_rise" not in tables
+        else:
+            assert rise == f"{tables['cell_rise']['values'][i][j]:.3f}"
+        assert fall == f"{tables['cell_fall']['values'][i][j]:.3f}"
 
 
 

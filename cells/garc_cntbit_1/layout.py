@@ -13,7 +13,7 @@ from garc import pcells, tech
 from garc.frame import PIN_WIDTH, LayoutError, Slice
 from garc.tech import rule
 
-SITES = 35
+SITES = 33
 STEP  = 85                      # routing grid (nm)
 HERE  = pathlib.Path(__file__).resolve().parent
 WIRING = HERE / "wiring.toml"

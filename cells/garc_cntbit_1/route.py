@@ -425,12 +425,12 @@ def write(wiring, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="route.py", description=__doc__)
-    parser.add_argument("--passes", type=int, default=60)
+    parser.add_argument("--passes", type=int, default=120)
     parser.add_argument("--out", default=str(HERE / "wiring.toml"))
     parser.add_argument("--keep", help="on failure, write the last pass here")
     parser.add_argument("--nets", help="route only these nets (comma-separated), to study the wiring")
     parser.add_argument("--layout", help="another placement module, to study the wiring")
-    parser.add_argument("--growth", type=float, default=1.3, help="growth of the crowding price per pass")
+    parser.add_argument("--growth", type=float, default=1.1, help="growth of the crowding price per pass")
     parser.add_argument("--memory", type=float, default=0.5, help="price added per pass to a crowded node")
     args = parser.parse_args(argv)
     if args.nets:

@@ -29,7 +29,8 @@ foreach inst [[ord::get_db_block] getInsts] {
     }
     foreach iterm [$inst getITerms] {
         set mterm [$iterm getMTerm]
-        if {[$mterm getSigType] ne "SIGNAL" || [$iterm getNet] eq "NULL"} {
+        # a clock pin takes CLOCK from its Liberty, and is reached like any signal
+        if {[$mterm getSigType] ni {SIGNAL CLOCK} || [$iterm getNet] eq "NULL"} {
             continue
         }
         set points [$iterm getPrefAccessPoints]

@@ -3,12 +3,14 @@
 # ============================================================================
 
 import itertools
+import pathlib
 
 from garc.char import CharError, function, machine, search, spice, stimulus, tables
 from garc.char.arcs import CAP_POINT, DELAY_AT, LOADS, SETTLE_TOLERANCE, SLEW_HIGH, SLEW_LOW, SLEWS, hold, ramp
 from garc.char.stimulus import LEAD, TIME_STEP, seconds
 
 GRID = list(itertools.product(range(len(SLEWS)), range(len(LOADS))))
+FLOP_SETTLE = 0.5       # ns added to a gate's settling time after each edge
 SLEW_ROW = [(i, 0) for i in range(len(SLEWS))]
 
 TIMING_TYPES = {"setup": "setup_rising", "hold": "hold_rising", "recovery": "recovery_rising",
@@ -42,8 +44,11 @@ class EdgeRun:
         return found
 
     def windows(self, point):
-        """Start of each edge's window and the end of the last, in ns."""
-        length = ramp(SLEWS[point[0]]) + hold(LOADS[point[1]])
+        """Start of each edge's window and the end of the last, in ns.
+
+        A flip-flop's output follows its clock or clear through three or four stages, so its window holds
+        FLOP_SETTLE more than a gate's."""
+        length = ramp(SLEWS[point[0]]) + hold(LOADS[point[1]]) + FLOP_SETTLE
         return [LEAD + k * length for k in range(self.edges + 1)]
 
     def switching(self, state):
@@ -149,7 +154,11 @@ class EdgeRun:
 # ----------------------------------------------------------------------------
 
 class LeakRun:
-    """Supply current in every state that the flip-flop reaches, at the operating point of its stored state."""
+    """Supply current in every state that the flip-flop reaches, at the operating point of its stored state.
+
+    A first ngspice process walks the path to each state and writes its node voltages. ngspice's op does not
+    hold a latch to .ic voltages, and may settle in the other state, so a second process finds each operating
+    point from those voltages given as .nodeset, the starting guess that keeps the stored state."""
 
     kind = "leak"
     name = "leakage"
@@ -160,26 +169,36 @@ class LeakRun:
         self.states = sorted(self.model.reachable())
 
     def files(self):
+        """The deck that walks to every state and stores its node voltages."""
         cell, corner, model = self.cell, self.corner, self.model
         lines = stimulus.circuit(cell, corner, f"{cell.name} leakage at {corner.name}", self.states[0][0])
         lines.append(".control")
         for at, state in enumerate(self.states):
             lines += stimulus.store(model, state, f"state{at}", corner.vdd)
+        return {"deck.sp": "\n".join(lines + ["quit", ".endc", ".end", ""])}
+
+    def op_files(self, folder):
+        """The deck of operating points, and its circuits that start from the stored voltages."""
+        cell, corner, model = self.cell, self.corner, self.model
+        lines = [f"* {cell.name} leakage at {corner.name}", ".control"]
         printed = "".join(f" out_{out.lower()}=$&out_{out.lower()}" for out in cell.outputs)
+        found = {}
         for at, state in enumerate(self.states):
-            lines += [f"source state{at}.sp", "op", "let ivdd = i(vvdd)"]
+            found[f"state{at}.ns"] = nodeset(pathlib.Path(folder) / f"state{at}.ic")
+            found[f"op{at}.sp"] = stimulus.state_file(cell, corner, model, state, f"state{at}",
+                                                      include=f"state{at}.ns")
+            lines += [f"source op{at}.sp", "op", "let ivdd = i(vvdd)"]
             lines += [f"let out_{out.lower()} = v({out.lower()})" for out in cell.outputs]
             lines += [f'echo "{spice.MARK} {model.name(state)} ivdd=$&ivdd{printed}"', "destroy all"]
-        found = {"deck.sp": "\n".join(lines + ["quit", ".endc", ".end", ""])}
-        for at, state in enumerate(self.states):
-            found[f"state{at}.sp"] = stimulus.state_file(cell, corner, model, state, f"state{at}")
+        found["deck.sp"] = "\n".join(lines + ["quit", ".endc", ".end", ""])
         return found
 
     def execute(self, folder):
         stimulus.netlist(self.cell, folder)
-        files = self.files()
+        spice.run(folder, self.files()["deck.sp"])
+        files = self.op_files(folder)
         deck = files.pop("deck.sp")
-        return self.read(spice.run(folder, deck, files), folder / "ngspice.log")
+        return self.read(spice.run(folder, deck, files), pathlib.Path(folder) / "ngspice.log")
 
     def read(self, text, log):
         """{state: supply current in A}, every state present with its outputs at their levels."""
@@ -242,6 +261,18 @@ def _level(model, state, pin):
 # ----------------------------------------------------------------------------
 # Liberty content
 # ----------------------------------------------------------------------------
+
+def nodeset(path):
+    """The .ic lines that ngspice's wrnodev wrote, as .nodeset lines."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError):
+        raise CharError(f"stored state {path} is missing") from None
+    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
+    if not lines:
+        raise CharError(f"stored state {path} holds no node voltages")
+    return "\n".join(".nodeset " + line[len(".ic "):] for line in lines) + "\n"
+
 
 def leakage_powers(results):
     """{state: leakage power in W} of the one leakage run."""

@@ -100,8 +100,8 @@ def store(model, state, name, vdd):
     return lines + [f"tran {TIME_STEP:g}n {end:g}n 0 {TIME_STEP:g}n", f"wrnodev {name}.ic", "destroy all"]
 
 
-def state_file(cell, corner, model, state, name, options=OPTIONS):
-    """Text of the circuit that starts from a stored state."""
+def state_file(cell, corner, model, state, name, options=OPTIONS, include=None):
+    """Text of the circuit that starts from a stored state (name.ic, or the file given as include)."""
     lines = circuit(cell, corner, f"{cell.name} from {model.name(state)} at {corner.name}", state[0],
-                    [f'.include "{name}.ic"'], options)
+                    [f'.include "{include or name + ".ic"}"'], options)
     return "\n".join(lines + [".end", ""])

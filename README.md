@@ -37,15 +37,15 @@ The slices built so far are listed below. Widths are whole CoreSites of
 
 | Cell | Function | Pins | Width | Ceiling |
 |---|---|---|---|---|
+| garc_cntbit_1 | toggle flip-flop with increment: on CK rising Q becomes Q xor T; RST_N low clears Q at once | CK, T, RST_N, Q | 15.84 um (33 sites) | 16.80 um |
 | garc_csprop_1 | carry-strength propagate: SO = SI · Q, T = C · SI | SI, Q, C, SO, T | 3.84 um (8 sites) | 4.80 um |
 | garc_csmux_1 | block carry-select: CO = CI ? P : G | CI, P, G, CO | 3.84 um (8 sites) | 4.80 um |
 | garc_endtap_1 | row end: NWell and substrate ties, tie-high H, tie-low L | H, L | 1.92 um (4 sites) | 2.40 um |
 
-The bit slice garc_cntbit_1 has its schematic, behavioural model and
-characterisation table (`cells/garc_cntbit_1/`), but no layout yet, so it is
-not in the cell list. The hit latch garc_hitlatch_1, the PFAL slices, the
-register garc_dbit_1 and the tiled counters are not built yet. Each has a row
-in `signoff/pending`.
+The bit slice garc_cntbit_1 is 33 sites wide, 2 sites over its target of 31
+and 2 under its ceiling of 35 (section 4 gives how it is drawn). The hit latch
+garc_hitlatch_1, the PFAL slices, the register garc_dbit_1 and the tiled
+counters are not built yet. Each has a row in `signoff/pending`.
 
 ## 3 Physical conventions
 
@@ -67,6 +67,7 @@ The pin tracks of the built slices are given below.
 
 | Cell | Metal2 track k of each pin |
 |---|---|
+| garc_cntbit_1 | CK 2, RST_N 12, T 29, Q 32 |
 | garc_csprop_1 | SO 0, Q 1, SI 3, C 6, T 7 |
 | garc_csmux_1 | CI 1, G 3, P 4, CO 7 |
 | garc_endtap_1 | L 1, H 2 |
@@ -90,6 +91,20 @@ one just rebuilt.
 | output functions | Liberty function of each output, read by the characteriser | `cells/NAME/char.toml` |
 | kit rules | layer numbers and rule values with the kit's rule names | `tech/sg13g2.toml` |
 | PCells | transistors, contacts, Via1, NWell and substrate ties | `garc/pcells/` |
+
+The bit slice is too dense to wire by hand-placed coordinates alone. Its
+`layout.py` places the transistors in strips on a routing grid of 85 nm, with
+every gate and every source or drain contact on a grid line, and draws the
+wiring of `cells/garc_cntbit_1/wiring.toml`. That file is written by
+`cells/garc_cntbit_1/route.py` from the placement: a router on Metal1 and
+GatPoly joined by poly contacts, which routes every net by shortest paths and
+raises the price of crowded grid nodes from pass to pass until no two nets
+come closer than the kit's spacing allows (negotiated congestion). It keeps
+poly clear of the rail ties of kit cells in the rows above and below, and
+Metal1 lines 0.22 um from the rails (M1.e). It makes no random choice, so a run
+gives the same file; `$PYTHON_EXE cells/garc_cntbit_1/route.py` renews it
+after a change of the placement, in about two minutes. It is not run by
+`make`.
 
 After a change, `make lef-commit`, `make lib-commit` and `make
 verilog-commit` copy the rebuilt views into `lef/`, `lib/` and `verilog/`. The
@@ -144,10 +159,11 @@ below.
 | `leakage` | the operating point of every reachable state |
 | `setup-T-*`, `hold-T-*`, `recovery-*`, `removal-*`, `pulse-*` | every start state and grid point of one constraint and edge |
 
-On its schematic netlist, `python3 -m garc.char --netlists` with the folder of
-that netlist took these 18 runs at each corner on four workers, 3.54
-core-minutes at tt and 3.22 at ss, while other jobs shared the machine. The
-ngspice processes of both corners used 6.5 CPU-minutes.
+On its extracted netlist, `make lib` took these 18 runs at each corner, 1.82
+core-minutes at tt and 1.71 at ss, on 8 workers with the other three slices
+(70 runs in all, 6.30 core-minutes, 0.82 minutes wall time). The leakage run
+starts two ngspice processes, one that walks to the states and one that finds
+their operating points.
 
 Constraint tables have three slews on each axis, 0.0186 ns, 0.3294 ns and
 2.5074 ns, with the constrained pin as index_1 and the clock as index_2. A
@@ -181,7 +197,7 @@ The figures are defined as follows.
 | flip-flop delay, slew | CK rising to Q as a rising_edge arc, Q rising on the first clock rise and falling on the second, and RST_N falling to Q as a clear arc, the slowest of the four states of CK and T |
 | flip-flop output energy | the internal energy of the clock or clear edge that switches Q, the greatest over the clear's states |
 | input pin energy | energy of each input edge that switches no output, at the least load, less leakage, in one internal_power group for each state of the other inputs and Q, which is its when condition |
-| flip-flop leakage | VDD times the supply current at the operating point of each of the 12 reachable states of CK, T, RST_N and Q, and their mean as the cell figure |
+| flip-flop leakage | VDD times the supply current at the operating point of each of the 12 reachable states of CK, T, RST_N and Q, and their mean as the cell figure; a second ngspice process finds each operating point from the stored node voltages given as `.nodeset`, since ngspice's `op` does not hold a latch to `.ic` voltages |
 | far delay | the delay of a switching Q in the same start state with the gap 0.5 ns past the bracket |
 | constraint pass | a Q that switches stays past 50 % of its swing from 1.1 times the far delay after its edge to the end of the window and ends past 90 %, and a Q that stands moves by at most 10 % of its swing and ends within that |
 | written constraint | the passing end of the last bracket, the greatest over the start states in which the order of the two edges decides Q (both levels of Q for setup, hold and clock pulses, T high for recovery and removal, every state of CK and T for the clear pulse) |
@@ -199,8 +215,9 @@ longer ramp and 2 ps. The pass criterion above is stricter than working and
 looser than undisturbed, and the written value lies within one resolution of
 its crossing, so the cell works at the first gap and is disturbed at the
 second wherever the resolution is finer than the second margin. That margin
-is at least 10 % of the delay where both ramps are short, 23 ps for
-garc_cntbit_1 at tt on its schematic netlist, and at least 27 ps or 209 ps
+is at least 10 % of the delay where both ramps are short, 31 ps for
+garc_cntbit_1 at tt (its clear delay of 0.309 ns at the least slew and load),
+and at least 27 ps or 209 ps
 where one ramp is 0.55 ns or 4.18 ns. The resolutions there are 8.3 ps, 16 ps
 and 73 ps. A negative constraint is judged in the same way, the shorter gap
 lying further on the negative side.
