@@ -136,7 +136,7 @@ covering test that does not exist yet is marked with the step that brings it.
      - Minor
      - Both rules are named in the kit rule table, and the tiler keeps each device within 19 um of a tie.
      - Tiler test of the tie distance, and signoff drc of the tiled counters.
-     - Both rules are in the kit rule table from step 1. The tiler test comes with step 7. In the routed block of step 4, signoff routed runs LU.a (the kit's maximal deck) and LU.b (its main deck) with no error, but the kit cells that stand in for the bit slice and the hit latch hold ties of their own, so these rules do not yet depend on the taps there (case B3).
+     - Both rules are in the kit rule table from step 1. The tiler test comes with step 7. In the routed block of step 4, signoff routed runs LU.a (the kit's maximal deck) and LU.b (its main deck) with no error. Since step 3 every bit is garc_cntbit_1, which holds no tie, so the bits rely on the taps; only the hit latch's stand-in (sg13g2_lgcp_1) still holds ties of its own (case B3).
    * - m10
      - Taps inserted by distance alone make the bit pitch irregular under the pixel matrix.
      - Minor
@@ -253,6 +253,21 @@ Each changed the library or stands as an open row.
      - Minor
      - None in the layout. The item stands open in signoff/pending as a sign-off tool row, and the unit test of placement area compares each committed LEF size with its locked ceiling.
      - tests/test_area.py, on the committed LEF of each slice.
+   * - D4
+     - The substrate tie of the kit's sg13g2_fill_1 carries 0.22 um2 of pSD of its own, which the kit's cells join with the pSD along their VSS edge. Between two slices it stands alone, under the 0.25 um2 of pSD.k (found by signoff abutment once garc_cntbit_1 joined the sample).
+     - Minor
+     - Every slice carries pSD from y = -0.18 um to 0.18 um across its width, as the kit's cells do, at least 0.37 um from any NMOS Activ.
+     - signoff abutment of the slices beside the kit's cells, and tests/test_build.py for the band.
+   * - D5
+     - Poly of garc_cntbit_1 routed 0.105 um from the row edge crossed the rail-tie Activ of kit cells in the rows above and below (Gat.c, Gat.d, Cnt.f, pSD.i and pSD.j in signoff abutment).
+     - Minor
+     - The router keeps poly 0.22 um inside the row edges: the 0.15 um that the kit's tie Activ reaches past the edge, plus Gat.d.
+     - signoff abutment, with kit cells above and below in every flip.
+   * - D6
+     - A Metal1 line 0.18 um from a rail over more than 1 um fails M1.e, which asks 0.22 um beside a line wider than 0.3 um.
+     - Minor
+     - The router keeps Metal1 lines 0.22 um from the rails; a contact pad, shorter than 1 um, keeps M1.b.
+     - signoff drc of garc_cntbit_1.
 
 4 Cases found while characterising
 ==================================
@@ -285,7 +300,48 @@ first slices.
      - The model pairs setup with hold in one ``$setuphold`` for each T edge and recovery with removal in one ``$recrem``, with ``$width`` for each pulse.
      - signoff liberty, which compares each specify limit with its tables, and tests/test_char_verilog.py.
    * - K4
-     - Sign-off takes a written constraint as right when the cell works a small margin past it and is disturbed (a missed capture, or a delay pushed out by more than 1 %) a larger margin short of it. That short margin is 23 ps for garc_cntbit_1 at tt with the sharpest edges, so a coarse bisection can write a value that still works 23 ps short of it.
+     - Sign-off takes a written constraint as right when the cell works a small margin past it and is disturbed (a missed capture, or a delay pushed out by more than 1 %) a larger margin short of it. That short margin is 31 ps for garc_cntbit_1 at tt with the sharpest edges (23 ps on its schematic netlist), so a coarse bisection can write a value that still works 31 ps short of it.
      - Minor
      - The pass criterion takes a switching Q as passing while it stays past 50 % of its swing from 1.1 times its far delay to the end of the window, which lies between sign-off's working and undisturbed tests. The bisection takes 7 steps, whose resolution (8.3 ps to 73 ps) lies under the short margin at every grid point.
      - signoff arcs at tt and ss, and the bench of garc.char.crosscheck at 12 ps either side of one setup and one hold.
+   * - K5
+     - ngspice's op does not hold a latch to .ic voltages. On the extracted garc_cntbit_1 the operating points of the states with CK low and RST_N high settled with Q at 1.2 V whatever the stored level, which the output check of K1 stopped.
+     - Serious
+     - A first ngspice process walks to every state and writes its node voltages, and a second finds each operating point from them given as .nodeset, the starting guess of the DC solution.
+     - tests/test_char_flop.py (the conversion, its missing and empty inputs, and the deck), and the output check of K1 on every state.
+   * - K6
+     - At ss the clear of garc_cntbit_1 takes 0.56 ns from RST_N to 5 % of Q's swing at the least load, past the 0.57 ns window that a gate's edge gets, so Q was taken as not settled.
+     - Minor
+     - A flip-flop's edge window holds 0.5 ns more than a gate's (FLOP_SETTLE), for the three or four stages between its clock or clear and its output.
+     - tests/test_char_flop.py, and signoff arcs at tt and ss.
+
+5 Cases found in the routed block
+=================================
+
+The cases below were met while the routed block of step 4 was built, and when
+garc_cntbit_1 joined it in step 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - B1
+     - A pin whose Metal1 bar does not cover a track crossing of the block's grid gets an access point off its Metal2 track or none.
+     - Minor
+     - flow/tracks.tcl lays the tracks on the library grid, and flow/block/access.py reads the router's access points from the route log.
+     - make check (access), on every slice pin in the block.
+   * - B3
+     - The tie-spacing rules LU.a and LU.b pass on the block even with every garc_endtap_1 removed while kit stand-ins with ties of their own fill the rows, so the block does not show that the taps suffice.
+     - Minor
+     - None in the block; the tiler's tie-distance test (step 7) judges the taps of the tiled counters. Since step 3 the bits are garc_cntbit_1, which holds no tie; the probe without taps has not been run again.
+     - signoff routed (LU.a and LU.b), and the tiler test of step 7.
+   * - B4
+     - OpenROAD takes a pin's use from its Liberty, so the CK pin of garc_cntbit_1 is a CLOCK pin, which access.tcl passed over as no signal; access.py then found no access point for it.
+     - Minor
+     - access.tcl logs SIGNAL and CLOCK pins.
+     - make check (access): garc_cntbit_1 CK is reached at x = 1.200 um (track 2), y = 1.680 um in all 64 instances. access.tcl has no unit test of its own.
