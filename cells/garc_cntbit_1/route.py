@@ -13,7 +13,7 @@
 #   poly line to contact pad   5 steps (pad 300 nm)
 #   contact to contact         6 steps (poly pads)
 #
-# Usage: python3 cells/garc_cntbit_1/route.py [--passes N]; fixed order, no
+# Usage: build/venv/bin/python cells/garc_cntbit_1/route.py; fixed order, no
 # random choice, so a run always gives the same wiring.
 
 import argparse
