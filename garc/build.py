@@ -15,7 +15,12 @@ def generator(cell):
     path = CELLS_DIR / cell / "layout.py"
     if not path.exists():
         raise SystemExit(f"build: error: unknown cell {cell!r}: there is no {path.relative_to(tech.ROOT)}")
-    spec = importlib.util.spec_from_file_location(f"garc_cells_{cell}", path)
+    return load(path, f"garc_cells_{cell}")
+
+
+def load(path, name="garc_layout"):
+    """A layout generator module from its file."""
+    spec = importlib.util.spec_from_file_location(name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -1,7 +1,8 @@
 # ============================================================================
-# route.py : Metal1 and poly wiring of garc_cntbit_1 on an 85 nm grid
+# route.py : Metal1 and poly wiring of a grid-routed slice
 # ============================================================================
-# Reads the placement of layout.py and writes wiring.toml. It routes every
+# Reads the placement of cells/NAME/layout.py and writes cells/NAME/wiring.toml.
+# It routes every
 # signal net on two layers, Metal1 and GatPoly, joined by poly contacts, by
 # negotiated congestion: each net is routed by shortest paths, nets that
 # come too close pay more on the next pass, until no two nets come closer
@@ -13,37 +14,21 @@
 #   poly line to contact pad   5 steps (pad 300 nm)
 #   contact to contact         6 steps (poly pads)
 #
-# Usage: build/venv/bin/python cells/garc_cntbit_1/route.py; fixed order, no
-# random choice, so a run always gives the same wiring.
+# Usage: build/venv/bin/python -m garc.route NAME. Fixed order and no random
+# choice, so a run always gives the same wiring.
 
 import argparse
 import heapq
-import importlib.util
 import pathlib
 import sys
 
+import klayout.db as db
 import numpy as np
 
-HERE = pathlib.Path(__file__).resolve().parent
-ROOT = HERE.parent.parent
-sys.path.insert(0, str(ROOT))
+from garc import build, strips, tech
+from garc.tech import rule
 
-import klayout.db as db  # noqa: E402
-
-from garc import tech  # noqa: E402
-from garc.tech import rule  # noqa: E402
-
-
-def load_layout(path=HERE / "layout.py"):
-    spec = importlib.util.spec_from_file_location("garc_cntbit_1_layout", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-layout = load_layout()
-
-STEP = layout.STEP
+STEP = strips.STEP
 M1, POLY = 0, 1
 INF = float("inf")
 
@@ -54,7 +39,6 @@ EDGE = 90                                                              # half of
 TIE_REACH = 150                                                        # rail-tie Activ of kit cells, past the edge
 
 COST_M1, COST_POLY, COST_CONTACT = 1.0, 1.3, 4.0
-SIGNALS = ["ckb", "s", "cki", "x", "mb", "RST_N", "m", "T", "tb", "d", "CK", "Q", "p13"]
 
 
 class RouteError(Exception):
@@ -76,15 +60,16 @@ def dilate(a, rx, ry):
 
 
 class Grid:
-    def __init__(self, placement):
+    def __init__(self, placement, signals):
         self.p = placement
+        self.signals = list(signals)
         self.w = placement.width
         self.nx = self.w // STEP + 1
         self.ny = tech.HEIGHT // STEP + 1
         xs = np.arange(self.nx) * STEP
         ys = np.arange(self.ny) * STEP
         self.X, self.Y = np.meshgrid(xs, ys)
-        self.nets = sorted({n for n, *_ in placement.m1 + placement.poly} | set(SIGNALS))
+        self.nets = sorted({n for n, *_ in placement.m1 + placement.poly} | set(self.signals))
         self._legal()
         self._fixed()
 
@@ -137,7 +122,7 @@ class Grid:
                     pad = self._inside(box, space_poly + PAD_POLY)
                     deny = [(POLY, line), (2, pad)]
                 self.own[(net, layer)] |= inside
-                if net in SIGNALS:
+                if net in self.signals:
                     nodes = {(layer, int(j), int(i)) for j, i in zip(*np.nonzero(inside))}
                     if nodes:
                         self.terminals[net].append(nodes)
@@ -156,13 +141,13 @@ class Grid:
 
     def route(self, passes, growth=1.3, memory=0.5):
         shape = (self.ny, self.nx)
-        occ = {n: {L: np.zeros(shape, bool) for L in ("m1", "poly", "ct")} for n in SIGNALS}
+        occ = {n: {L: np.zeros(shape, bool) for L in ("m1", "poly", "ct")} for n in self.signals}
         hist = {L: np.zeros(shape) for L in ("m1", "poly", "ct")}
-        paths = {n: set() for n in SIGNALS}
+        paths = {n: set() for n in self.signals}
         pres = 0.5
         for step in range(1, passes + 1):
-            crowded = set(SIGNALS)
-            for net in SIGNALS:
+            crowded = set(self.signals)
+            for net in self.signals:
                 if net not in crowded:
                     continue
                 for L in occ[net]:
@@ -179,7 +164,7 @@ class Grid:
             self.last_clashes = clashes
             total = sum(int(c.sum()) for c in clashes.values())
             per_net = {}
-            for net in SIGNALS:
+            for net in self.signals:
                 m1, poly, ct = self._others(occ, net)
                 count = int((occ[net]["m1"] & (m1 > 0)).sum() + (occ[net]["poly"] & (poly > 0)).sum()
                             + (occ[net]["ct"] & (ct > 0)).sum())
@@ -207,17 +192,17 @@ class Grid:
         )
 
     def _others(self, occ, net):
-        key = tuple((n, occ[n]["m1"].tobytes(), occ[n]["poly"].tobytes(), occ[n]["ct"].tobytes()) for n in SIGNALS)
+        key = tuple((n, occ[n]["m1"].tobytes(), occ[n]["poly"].tobytes(), occ[n]["ct"].tobytes()) for n in self.signals)
         if getattr(self, "_cache_key", None) != key:
             self._cache_key = key
-            self._spreads = {n: self._spread(occ[n]) for n in SIGNALS}
-            self._totals = [sum(self._spreads[n][k] for n in SIGNALS) for k in range(3)]
+            self._spreads = {n: self._spread(occ[n]) for n in self.signals}
+            self._totals = [sum(self._spreads[n][k] for n in self.signals) for k in range(3)]
         own = self._spreads[net]
         return tuple(self._totals[k] - own[k] for k in range(3))
 
     def _repair(self, occ, paths, hist):
         """Reroute each crowded net around all others; keep the result only if all clear."""
-        crowded = [n for n in SIGNALS if n in self._crowded(occ)]
+        crowded = [n for n in self.signals if n in self._crowded(occ)]
         if len(crowded) > 4:
             return False
         saved = {n: ({L: a.copy() for L, a in occ[n].items()}, set(paths[n])) for n in crowded}
@@ -249,7 +234,7 @@ class Grid:
 
     def _crowded(self, occ):
         out = set()
-        for net in SIGNALS:
+        for net in self.signals:
             m1, poly, ct = self._others(occ, net)
             if (occ[net]["m1"] & (m1 > 0)).any() or (occ[net]["poly"] & (poly > 0)).any() \
                     or (occ[net]["ct"] & (ct > 0)).any():
@@ -262,7 +247,7 @@ class Grid:
 
     def _clashes(self, occ):
         out = {L: np.zeros((self.ny, self.nx)) for L in ("m1", "poly", "ct")}
-        for net in SIGNALS:
+        for net in self.signals:
             m1, poly, ct = self._others(occ, net)
             out["m1"] += (occ[net]["m1"] & (m1 > 0))
             out["poly"] += (occ[net]["poly"] & (poly > 0))
@@ -358,7 +343,7 @@ class Grid:
 def shapes(grid, paths):
     """Merged Metal1 and poly boxes and contacts of each net, notches filled."""
     out = {}
-    for net in SIGNALS:
+    for net in grid.signals:
         m1, poly = db.Region(), db.Region()
         contacts = []
         for L, j, i, ct in sorted(paths[net]):
@@ -405,12 +390,12 @@ def _boxes(region):
     return sorted(boxes, key=lambda b: (b.left, b.bottom))
 
 
-def write(wiring, path):
+def write(wiring, path, cell):
     lines = [
         "# " + "=" * 76,
-        "# wiring.toml : Metal1, poly and contacts of garc_cntbit_1 by net",
+        f"# wiring.toml : Metal1, poly and contacts of {cell} by net",
         "# " + "=" * 76,
-        "# Generated by cells/garc_cntbit_1/route.py from the placement of layout.py;",
+        f"# Generated by python3 -m garc.route {cell} from the placement of layout.py;",
         "# do not edit: change the placement or the router and run it again.",
         "",
     ]
@@ -424,39 +409,40 @@ def write(wiring, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="route.py", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python3 -m garc.route", description="Route a grid-routed slice.")
+    parser.add_argument("cell")
     parser.add_argument("--passes", type=int, default=120)
-    parser.add_argument("--out", default=str(HERE / "wiring.toml"))
+    parser.add_argument("--out", help="default: cells/CELL/wiring.toml")
     parser.add_argument("--keep", help="on failure, write the last pass here")
     parser.add_argument("--nets", help="route only these nets (comma-separated), to study the wiring")
     parser.add_argument("--layout", help="another placement module, to study the wiring")
     parser.add_argument("--growth", type=float, default=1.1, help="growth of the crowding price per pass")
     parser.add_argument("--memory", type=float, default=0.5, help="price added per pass to a crowded node")
     args = parser.parse_args(argv)
+    module = build.generator(args.cell) if not args.layout else build.load(args.layout)
+    signals = module.NETS
     if args.nets:
-        SIGNALS[:] = [n for n in SIGNALS if n in args.nets.split(",")]
-    global layout
-    if args.layout:
-        layout = load_layout(args.layout)
-    grid = Grid(layout.Placement())
-    for net in SIGNALS:
+        signals = [n for n in signals if n in args.nets.split(",")]
+    grid = Grid(module.placement(), signals)
+    for net in grid.signals:
         print(f"route: {net}: {len(grid.terminals[net])} terminals")
+    out = args.out or build.CELLS_DIR / args.cell / "wiring.toml"
     try:
         paths, _ = grid.route(args.passes, args.growth, args.memory)
     except RouteError as error:
         print(f"route: error: {error}", file=sys.stderr)
         if args.keep:
-            write(shapes(grid, grid.last), args.keep)
+            write(shapes(grid, grid.last), args.keep, args.cell)
             total = sum(grid.last_clashes.values())
             columns = np.nonzero(total.sum(axis=0))[0]
             print("route: crowded grid columns:", " ".join(str(int(c)) for c in columns))
-            for L, a in grid.last_clashes.items():
-                for j, i in list(zip(*np.nonzero(a)))[:12]:
-                    print(f"route: crowded {L} at ({i * STEP}, {j * STEP})")
+            for layer, crowded in grid.last_clashes.items():
+                for j, i in list(zip(*np.nonzero(crowded)))[:12]:
+                    print(f"route: crowded {layer} at ({i * STEP}, {j * STEP})")
             print(f"route: wrote the last pass to {args.keep}")
         return 1
-    write(shapes(grid, paths), args.out)
-    print(f"route: wrote {args.out}")
+    write(shapes(grid, paths), out, args.cell)
+    print(f"route: wrote {out}")
     return 0
 
 

@@ -93,20 +93,19 @@ one just rebuilt.
 | PCells | transistors, contacts, Via1, NWell and substrate ties | `garc/pcells/` |
 
 The bit slice is too dense for the style of the other slices, whose generators
-write out the coordinates of each wire. Its `layout.py` places the transistors
-in strips on a routing grid of 85 nm, with every gate and every source or
-drain contact on a grid line, and draws the wiring of
-`cells/garc_cntbit_1/wiring.toml`. That file is written by
-`cells/garc_cntbit_1/route.py` from the placement. It is a router on Metal1
-and GatPoly joined by poly contacts, which routes every net by shortest paths
-and raises the price of crowded grid nodes from pass to pass until no two nets
-come closer than the kit's spacing allows (negotiated congestion). It keeps
-poly clear of the rail ties of kit cells in the rows above and below, and
-Metal1 lines 0.22 um from the rails (M1.e). It makes no random choice, and a
-second run gave the same file. After a change of the placement,
-`build/venv/bin/python cells/garc_cntbit_1/route.py` writes the file again.
-The run that wrote the committed file cleared the crowding at pass 77 of at
-most 120. It is not run by `make`.
+write out the coordinates of each wire. It is routed on a grid instead. Its
+`layout.py` places the transistors in strips with `garc/strips.py`, on a
+routing grid of 85 nm with every gate and every source or drain contact on a
+grid line, and draws the wiring of `cells/garc_cntbit_1/wiring.toml`. That
+file is written by `python3 -m garc.route garc_cntbit_1` from the placement.
+The router works on Metal1 and GatPoly joined by poly contacts. It routes
+every net by shortest paths and raises the price of crowded grid nodes from
+pass to pass until no two nets come closer than the kit's spacing allows
+(negotiated congestion). It keeps poly clear of the rail ties of kit cells in
+the rows above and below, and Metal1 lines 0.22 um from the rails (M1.e). It
+makes no random choice, and a second run gave the same file. The run that
+wrote the committed file cleared the crowding at pass 77 of at most 120, in 49
+s. It is not run by `make`.
 
 After a change, `make lef-commit`, `make lib-commit` and `make
 verilog-commit` copy the rebuilt views into `lef/`, `lib/` and `verilog/`. The
