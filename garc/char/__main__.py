@@ -12,7 +12,7 @@ import sys
 import time
 
 from garc import tech
-from garc.char import CharError, arcs, cell, flop, liberty, spice, tables
+from garc.char import CharError, arcs, cell, flop, gate, liberty, spice, tables
 
 
 def workers():
@@ -20,18 +20,22 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
+def kind(described):
+    return gate if described.gate else flop if described.flop else None
+
+
 def plan(described, corner):
-    return flop.plan(described, corner) if described.flop else arcs.plan(described, corner)
+    return (kind(described) or arcs).plan(described, corner)
 
 
 def cell_data(described, results):
-    return flop.cell_data(described, results) if described.flop else tables.cell_data(described, results)
+    return (kind(described) or tables).cell_data(described, results)
 
 
-def characterise(names, corners, netlists, lefs, out, runs_dir, jobs):
+def characterise(names, corners, netlists, lefs, out, runs_dir, jobs, root=tech.ROOT):
     """Run every arc of every cell at every corner and write one Liberty file per corner."""
-    described = {name: cell.load(name, pathlib.Path(netlists) / f"{name}.spice", pathlib.Path(lefs) / f"{name}.lef")
-                 for name in names}
+    described = {name: cell.load(name, pathlib.Path(netlists) / f"{name}.spice", pathlib.Path(lefs) / f"{name}.lef",
+                                 root) for name in names}
     plans = [(corner, run) for corner in corners for name in names for run in plan(described[name], corner)]
     results, seconds = {}, {}
     start = time.monotonic()
@@ -60,6 +64,8 @@ def characterise(names, corners, netlists, lefs, out, runs_dir, jobs):
     wall = time.monotonic() - start
 
     command = f"python3 -m garc.char --out {out} --lef {lefs} {' '.join(names)}"
+    if pathlib.Path(root).resolve() != tech.ROOT.resolve():
+        command = command.replace(" --lef ", f" --netlists {netlists} --root {root} --lef ", 1)
     written = []
     for corner in corners:
         data = []
@@ -96,6 +102,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef", help="folder of the LEF files that give each area")
     parser.add_argument("--limits", default=str(tech.ROOT / "signoff" / "slices.limits.toml"))
     parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
+    parser.add_argument("--root", default=str(tech.ROOT), help="folder that holds cells/NAME/char.toml")
     args = parser.parse_args(argv)
     try:
         known = spice.corners(args.limits)
@@ -105,7 +112,7 @@ def main(argv=None):
             raise CharError(f"unknown corner {unknown[0]!r}; the limits file has {', '.join(known)}")
         jobs = workers()
         written, seconds, wall = characterise(args.cells, [known[name] for name in chosen],
-                                              args.netlists, args.lef, args.out, args.runs, jobs)
+                                              args.netlists, args.lef, args.out, args.runs, jobs, args.root)
     except CharError as error:
         print(f"char: error: {error}", file=sys.stderr)
         return 1

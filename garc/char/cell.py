@@ -12,6 +12,8 @@ from garc.char import CharError, function
 SUPPLIES = ("VDD", "VSS")
 MOS      = ("sg13_lv_nmos", "sg13_lv_pmos")
 FF_KEYS  = ("state", "clocked_on", "next_state", "clear")
+ICG_KEYS = ("kind", "clock", "enable", "out", "state")
+ICG_KINDS = ("latch_posedge",)
 
 
 class Flop:
@@ -25,8 +27,24 @@ class Flop:
         return {self.state: level, self.inverted: 1 - level}
 
 
+class Gate:
+    """An integrated clock gate of kind latch_posedge: a latch open while the clock is low holds the enable, and
+    the out is the clock and the latched enable."""
+
+    def __init__(self, kind, state, inverted, clock, enable, out):
+        self.kind, self.state, self.inverted = kind, state, inverted
+        self.clock, self.enable, self.out = clock, enable, out
+
+    def levels(self, level):
+        return {self.state: level, self.inverted: 1 - level}
+
+    @property
+    def function(self):
+        return f"{self.clock} & {self.state}"
+
+
 class Cell:
-    def __init__(self, name, ports, inputs, outputs, functions, area_um2, netlist, flop=None):
+    def __init__(self, name, ports, inputs, outputs, functions, area_um2, netlist, flop=None, gate=None):
         self.name      = name
         self.ports     = ports
         self.inputs    = inputs
@@ -35,6 +53,7 @@ class Cell:
         self.area      = area_um2
         self.netlist   = pathlib.Path(netlist)
         self.flop      = flop
+        self.gate      = gate
 
     def trees(self):
         return {pin: function.parse(text) for pin, text in self.functions.items()}
@@ -83,13 +102,18 @@ def load(name, netlist, lef_path=None, root=tech.ROOT):
         raise CharError(f"{name}: netlist ports {signals} differ from Verilog ports {list(directions)}")
     inputs = [port for port in signals if directions[port] == "INPUT"]
     outputs = [port for port in signals if directions[port] == "OUTPUT"]
+    if "ff" in description and "icg" in description:
+        raise CharError(f"{name}: char.toml has both [ff] and [icg]; a slice is one or the other")
     flop = read_flop(name, description["ff"], inputs) if "ff" in description else None
+    gate = read_gate(name, description["icg"], inputs, outputs) if "icg" in description else None
     known = set(inputs) | ({flop.state, flop.inverted} if flop else set())
     described = description.get("output", {})
     if not isinstance(described, dict) or not all(isinstance(entry, dict) for entry in described.values()):
         raise CharError(f"{name}: every output of char.toml must be a table [output.PIN]")
-    functions = {}
+    functions = {gate.out: gate.function} if gate else {}
     for pin, entry in described.items():
+        if gate and pin == gate.out:
+            raise CharError(f"{name}: char.toml describes {pin}, whose function the [icg] table states")
         if pin not in outputs:
             raise CharError(f"{name}: char.toml describes {pin}, which is not an output")
         if "function" not in entry:
@@ -110,7 +134,7 @@ def load(name, netlist, lef_path=None, root=tech.ROOT):
         _, _, size = area.placement_area(lef_path, name)
     except area.AreaError as error:
         raise CharError(str(error)) from error
-    return Cell(name, ports, inputs, outputs, functions, size, netlist, flop)
+    return Cell(name, ports, inputs, outputs, functions, size, netlist, flop, gate)
 
 
 def read_flop(name, entry, inputs):
@@ -150,3 +174,38 @@ def read_flop(name, entry, inputs):
     if clock in function.names(clear) or not function.names(clear):
         raise CharError(f"{name}: [ff] clear must be a function of inputs other than the clock")
     return Flop(names[0], names[1], clock, entry["next_state"], entry["clear"])
+
+
+def read_gate(name, entry, inputs, outputs):
+    """The [icg] table of char.toml: kind, clock, enable and out pins, and the names of the latched enable."""
+    if not isinstance(entry, dict):
+        raise CharError(f"{name}: [icg] of char.toml must be a table")
+    unknown = sorted(set(entry) - set(ICG_KEYS))
+    if unknown:
+        raise CharError(f"{name}: [icg] has unknown keys {', '.join(unknown)}")
+    missing = [key for key in ICG_KEYS if key not in entry]
+    if missing:
+        raise CharError(f"{name}: [icg] lacks {', '.join(missing)}")
+
+    kind = entry["kind"]
+    if kind not in ICG_KINDS:
+        raise CharError(f"{name}: [icg] kind must be {' or '.join(ICG_KINDS)}, not {kind!r}")
+    for key, pins, what in (("clock", inputs, "input"), ("enable", inputs, "input"), ("out", outputs, "output")):
+        if not isinstance(entry[key], str) or entry[key] not in pins:
+            raise CharError(f"{name}: [icg] {key} must name one {what} pin, not {entry[key]!r}")
+    if entry["clock"] == entry["enable"]:
+        raise CharError(f"{name}: [icg] clock and enable are the same pin {entry['clock']}")
+
+    # Inputs beyond clock and enable, such as a test enable, have no runs here.
+    if sorted(inputs) != sorted([entry["clock"], entry["enable"]]) or outputs != [entry["out"]]:
+        raise CharError(f"{name}: a clock gate has the inputs {entry['clock']} and {entry['enable']} and the "
+                        f"output {entry['out']} alone, not {', '.join(inputs + outputs)}")
+
+    names = entry["state"]
+    if not (isinstance(names, list) and len(names) == 2 and all(isinstance(word, str) for word in names)
+            and all(re.fullmatch(r"[A-Za-z_]\w*", word) for word in names) and names[0] != names[1]):
+        raise CharError(f"{name}: [icg] state must be two different names, the latched enable and its inverse")
+    clash = sorted(set(names) & (set(inputs) | set(outputs)))
+    if clash:
+        raise CharError(f"{name}: [icg] state name {clash[0]} is also a pin")
+    return Gate(kind, names[0], names[1], entry["clock"], entry["enable"], entry["out"])

@@ -227,7 +227,7 @@ class LeakRun:
 def plan(cell, corner):
     """Every ngspice run of a flip-flop slice at one corner."""
     model = machine.Machine(cell)
-    clock, reachable = model.flop.clock, sorted(model.reachable())
+    clock, reachable = model.clock, sorted(model.reachable())
     runs = [LeakRun(cell, corner)]
 
     # Clock to output
@@ -348,6 +348,7 @@ def output_arcs(cell, results, leakage):
                 edge = "rise" if level else "fall"
                 found[out].append({
                     "related": run.pin, "edge": edge, "clear": run.model.cleared(run.states[state][k + 1][0]),
+                    "follows": _level(run.model, run.states[state][k + 1], run.pin) == level, "gate": bool(run.model.gate),
                     f"cell_{edge}": _grid(lambda point: mine[point][f"d{k}"] * 1e9),
                     f"{edge}_transition": _grid(lambda point: mine[point][f"s{k}"] * 1e9),
                     f"{edge}_power": _grid(lambda point: edge_energy(run, state, point, mine[point], k, leakage) * 1e12),
@@ -361,6 +362,12 @@ def output_arcs(cell, results, leakage):
             clear = all(entry["clear"] for entry in mine)
             arc = {"related": related, "when": None, "type": "clear" if clear else "rising_edge",
                    "sense": "positive_unate" if clear else "non_unate"}
+
+            # A clock gate passes its clock through, so its arc is combinational and takes its sense from the edges.
+            if all(entry["gate"] for entry in mine):
+                follows = {entry["follows"] for entry in mine}
+                sense = "non_unate" if len(follows) > 1 else "positive_unate" if follows.pop() else "negative_unate"
+                arc.update(type="combinational", sense=sense)
             energy = {"related": related, "when": None}
             for edge in ("rise", "fall"):
                 side = [entry for entry in mine if entry["edge"] == edge]
@@ -411,8 +418,16 @@ def cell_data(cell, results):
         data["outputs"][out] = {"function": cell.functions[out], "arcs": timing, "powers": power,
                                 "max_capacitance": tables.max_capacitance(transitions) if transitions else None}
 
+    data["inputs"] = input_data(cell, results, leakage)
+    return data
+
+
+def input_data(cell, results, leakage):
+    """{pin: Liberty content of an input}: charges, constraints and pin energies of a flip-flop or clock gate."""
+    clock = machine.Machine(cell).clock
     charges, energies = input_figures(results, leakage)
     constraints = constraint_groups(cell, results)
+    found = {}
     for pin in cell.inputs:
         rises, falls = charges.get(pin, ([], []))
         if not rises or not falls:
@@ -423,11 +438,11 @@ def cell_data(cell, results):
                 if None in row:
                     raise CharError(f"{cell.name}: {pin} has no {name} at every slew when {when}")
             groups.append({"when": when, **{name: rows[name] for name in ("rise_power", "fall_power") if name in rows}})
-        data["inputs"][pin] = {
-            "clock": pin == cell.flop.clock,
+        found[pin] = {
+            "clock": pin == clock,
             "rise_capacitance": max(rises), "fall_capacitance": max(falls),
             "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls)),
             "capacitance": max(max(rises), max(falls)),
             "constraints": constraints[pin], "powers": groups,
         }
-    return data
+    return found

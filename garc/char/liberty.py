@@ -101,7 +101,7 @@ def write(corner, cells, command):
         f'    index_2 ("{_index(LOADS)}");',
         "  }",
     ]
-    if any(data.get("ff") for data in cells):
+    if any(data.get("ff") or data.get("icg") for data in cells):
         lines += _sequential_templates()
     for data in cells:
         lines += _cell(data)
@@ -132,14 +132,22 @@ def _cell(data):
     lines = [f"  cell ({data['name']}) {{",
              f"    area : {_number(data['area'])};",
              f"    cell_leakage_power : {_number(data['cell_leakage'])};"]
+    if data.get("icg"):
+        lines.append(f'    clock_gating_integrated_cell : "{data["icg"]["kind"]}";')
     if len(data["leakage"]) > 1:
         for when, value in data["leakage"]:
             lines += ["    leakage_power () {", f"      value : {_number(value)};", f'      when : "{when}";', "    }"]
     lines += ["    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
               "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
     for pin, entry in data["outputs"].items():
-        lines += [f"    pin ({pin}) {{", '      direction : "output";', f'      function : "{entry["function"]}";',
-                  '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+        lines += [f"    pin ({pin}) {{", '      direction : "output";']
+        if entry.get("clock_gate") == "out":
+            lines.append("      clock_gate_out_pin : true;")
+        if entry.get("state_function"):
+            lines.append(f'      state_function : "{entry["state_function"]}";')
+        else:
+            lines.append(f'      function : "{entry["function"]}";')
+        lines += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
         if entry["max_capacitance"] is not None:
             lines.append(f"      max_capacitance : {_number(entry['max_capacitance'])};")
         for arc in entry["arcs"]:
@@ -164,6 +172,8 @@ def _cell(data):
         lines += [f"    pin ({pin}) {{"]
         if entry.get("clock"):
             lines.append("      clock : true;")
+        if entry.get("clock_gate") in ("clock", "enable"):
+            lines.append(f"      clock_gate_{entry['clock_gate']}_pin : true;")
         lines += ['      direction : "input";',
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                   f"      max_transition : {_number(MAX_TRANSITION)};",
@@ -177,6 +187,8 @@ def _cell(data):
         lines.append("    }")
     if data.get("ff"):
         lines += _flop(data["ff"])
+    if data.get("icg"):
+        lines += _latch(data["icg"])
     lines.append("  }")
     return lines
 
@@ -212,6 +224,13 @@ def _flop(ff):
             f'      clear : "{ff["clear"]}";',
             f'      clocked_on : "{ff["clocked_on"]}";',
             f'      next_state : "{ff["next_state"]}";',
+            "    }"]
+
+
+def _latch(icg):
+    return [f"    latch ({icg['state']},{icg['inverted']}) {{",
+            f'      enable : "{icg["enable"]}";',
+            f'      data_in : "{icg["data_in"]}";',
             "    }"]
 
 

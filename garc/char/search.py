@@ -80,10 +80,13 @@ class Race:
         self.output = model.cell.outputs[0]
         levels = [model.shown(state)[self.output] for state in states]
         self.before, self.after = levels[0], levels[2]
+        self.pulsing = False
         if levels[0] != levels[2]:
             self.switching, self.changes_at = True, 0 if levels[1] != levels[0] else 1
         elif levels[1] == levels[0]:
             self.switching, self.changes_at = False, None
+        elif kind == "pulse":
+            self.switching, self.changes_at, self.pulsing = False, None, True
         else:
             raise CharError(f"{model.cell.name}: the {kind} of {pin} from {model.name(start)} pulses {self.output}, "
                             "which no criterion here judges")
@@ -94,19 +97,25 @@ class Race:
 
 
 def races(model, kind, pin, related, edge):
-    """Every start state in which the order of the two edges decides the outputs."""
-    found = []
+    """Every start state in which the order of the two edges decides the outputs.
+
+    A pulse decides where it leaves the outputs changed. Where no pulse of the pin does, as with the clock of a
+    clock gate held open, the pulse decides where the outputs pass it on."""
+    found, passed = [], []
     for state in sorted(model.reachable()):
         vector = dict(zip(model.inputs, state[0]))
         if vector[pin] != 1 - edge:
             continue
         if kind == "pulse":
             decides = model.shown(model.moves(state, [pin, pin])) != model.shown(state)
+            if not decides and model.shown(model.move(state, pin)) != model.shown(state):
+                passed.append(Race(model, kind, pin, related, edge, state))
         else:
             decides = vector[related] == 0 and \
                 model.shown(model.moves(state, [pin, related])) != model.shown(model.moves(state, [related, pin]))
         if decides:
             found.append(Race(model, kind, pin, related, edge, state))
+    found = found or passed
     if not found:
         raise CharError(f"{model.cell.name}: no state in which the {kind} of {pin} against {related} decides an output")
     return found
@@ -125,7 +134,7 @@ def release(model, pin):
 
 def constraints(model):
     """(kind, pin, related, edge) of every constraint of a flip-flop, edge being the first move of pin."""
-    clock = model.flop.clock
+    clock = model.clock
     data = [pin for pin in model.inputs if pin in function.names(model.next_state)]
     clears = [pin for pin in model.inputs if pin in function.names(model.clear)]
     found = [(kind, pin, clock, edge) for kind in ("setup", "hold") for pin in data for edge in (1, 0)]
@@ -198,6 +207,8 @@ class Search:
         middle, end = self.progress(values["qmid"]), self.progress(values["qend"])
         if self.race.switching:
             checks = [(middle, LATE_LEVEL, True), (end, END_LEVEL, True)]
+        elif self.race.pulsing:
+            checks = [(middle, END_LEVEL, True), (end, GLITCH, False)]
         else:
             checks = [(middle, GLITCH, False), (end, GLITCH, False)]
         passed = all(share >= limit if above else share <= limit for share, limit, above in checks)
@@ -250,13 +261,14 @@ def _trial(search, label, far=False):
                       f"let dref = qcross - ({reference})"]
         lines += [f"let deadline = {reference} + {1 + PUSH_OUT:g} * dref",
                   f"meas tran qmid {'min' if swing > 0 else 'max'} v({out}) from=$&deadline to={end:.9e}"]
-        middle, toward = LATE_LEVEL, swing > 0
+        middle, final = (LATE_LEVEL, swing > 0), (END_LEVEL, swing > 0)
     else:
         lines.append(f"meas tran qmid {'max' if swing > 0 else 'min'} v({out}) from={seconds(LEAD / 2)} to={end:.9e}")
-        middle, toward = GLITCH, swing < 0
-    final = END_LEVEL if race.switching else GLITCH
-    compare = "ge" if toward else "le"
-    lines += [f"let pass = (qmid {compare} {before + middle * swing:.6g}) and (qend {compare} {before + final * swing:.6g})",
+        middle = (END_LEVEL, swing > 0) if race.pulsing else (GLITCH, swing < 0)
+        final = (GLITCH, swing < 0)
+    compare = [f"{name} {'ge' if toward else 'le'} {before + share * swing:.6g}"
+               for name, (share, toward) in (("qmid", middle), ("qend", final))]
+    lines += [f"let pass = ({compare[0]}) and ({compare[1]})",
               f'echo "{spice.MARK} {search.key}:{label} gap=$&gap qstart=$&qstart qmid=$&qmid qend=$&qend '
               'dref=$&dref pass=$&pass"',
               "destroy all"]

@@ -96,6 +96,12 @@ def flops(library):
     return found
 
 
+def gates(library):
+    """Names of the cells that are integrated clock gates."""
+    return {cell["name"] for cell in liberty.children(library, "cell")
+            if "clock_gating_integrated_cell" in cell["attributes"]}
+
+
 def inside(value, table):
     values = [entry for row in table["values"] for entry in row]
     return min(values) <= value <= max(values)
@@ -288,7 +294,8 @@ def write(cells, typical_path, other_paths, out, root=tech.ROOT):
     point = grid_point(arcs, corners)
     checks = check_arcs(typical)
     ff = flops(typical)
-    wanted = {cell: checks[cell] for cell in cells if cell in ff}
+    sequential_cells = set(ff) | gates(typical)
+    wanted = {cell: checks[cell] for cell in cells if cell in sequential_cells}
     check_point = grid_point(wanted, [check_arcs(library) for library in others], CHECK_PREFERENCE) if wanted else None
     template = liberty.children(typical, "lu_table_template", liberty.DELAY_TEMPLATE)
     if not template:
@@ -297,15 +304,20 @@ def write(cells, typical_path, other_paths, out, root=tech.ROOT):
     loads = [float(value) for value in template[0]["complex"]["index_2"][0][0].split(",")]
     command = f"python3 -m garc.char.verilog --typical {typical_path} " + \
               " ".join(f"--corner {path}" for path in other_paths) + f" --out {out} {' '.join(cells)}"
+    if pathlib.Path(root).resolve() != tech.ROOT.resolve():
+        command = command.replace(" --out ", f" --root {root} --out ", 1)
     written = []
     for cell in cells:
         if cell not in arcs:
             raise CharError(f"{typical_path} has no cell {cell}")
         sequential = None
-        if cell in ff:
+        if cell in sequential_cells:
+            if not checks[cell]:
+                raise CharError(f"{typical_path}: {cell} has no timing check")
             tables = next(iter(next(iter(checks[cell].values())).values()))
+            terms = flop_terms(cell, ff[cell], functions(typical, cell)) if cell in ff else None
             sequential = {"kinds": kinds.get(cell, {}), "checks": checks[cell], "point": check_point,
-                          "slews": tables["index_1"], "terms": flop_terms(cell, ff[cell], functions(typical, cell))}
+                          "slews": tables["index_1"], "terms": terms}
         text = model(cell, pathlib.Path(root) / "cells" / cell / f"{cell}.v", arcs[cell], point, command, slews, loads,
                      sequential)
         path = pathlib.Path(out) / f"{cell}.v"
@@ -322,9 +334,10 @@ def main(argv=None):
     parser.add_argument("--typical", required=True, help="Liberty of the typical corner")
     parser.add_argument("--corner", action="append", default=[], help="Liberty of another corner")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--root", default=str(tech.ROOT), help="folder that holds cells/NAME/NAME.v")
     args = parser.parse_args(argv)
     try:
-        written, point = write(args.cells, args.typical, args.corner, args.out)
+        written, point = write(args.cells, args.typical, args.corner, args.out, args.root)
     except CharError as error:
         print(f"verilog: error: {error}", file=sys.stderr)
         return 1

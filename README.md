@@ -167,6 +167,56 @@ core-minutes at tt and 1.71 at ss, on 8 workers with the other three slices
 starts two ngspice processes, one that walks to the states and one that finds
 their operating points.
 
+A clock-gating slice states its latch in the `[icg]` table of its
+`char.toml`, in the form of Liberty's integrated clock-gating cell. The
+characteriser accepts the kind `latch_posedge` alone, in which a latch open
+while the clock is low holds the enable and the out is the clock and the
+latched enable. The cell must have the clock and the enable as its only inputs
+and the out as its only output. The out's function follows from the table, so
+`char.toml` has no `[output]` table for it. The keys are given below.
+
+| Key | Meaning | Example |
+|---|---|---|
+| `kind` | form of the gate | `latch_posedge` |
+| `clock` | clock input | `HIT` |
+| `enable` | enable input, latched while the clock is high | `SHUT` |
+| `out` | gated clock output, `clock & state` | `CK` |
+| `state` | the latched enable and its inverse | `["IQ", "IQN"]` |
+
+Its Liberty cell carries `clock_gating_integrated_cell : "latch_posedge"`, a
+latch group with the enable `!clock` and the data_in of the enable pin, the
+clock pin with `clock` and `clock_gate_clock_pin`, the enable pin with
+`clock_gate_enable_pin` and its setup_rising and hold_rising groups against
+the clock, and the out pin with `clock_gate_out_pin` and the state_function
+`clock & state`. The out has one combinational positive_unate arc from the
+clock. The runs of a clock gate at one corner are listed below, with the pin
+names of garc_hitlatch_1.
+
+| Run | Content |
+|---|---|
+| `HIT-edges` | HIT rises and falls with SHUT high, so CK pulses, at every grid point |
+| `HIT-edge-HIT1SHUT0IQ1` | HIT falls after SHUT fell while HIT was high, at every grid point |
+| `HIT-pulses`, `SHUT-pulses` | the pin rises and falls at every slew and the least load, from every state in which it is low, CK held low with SHUT low among them |
+| `leakage` | the operating point of each of the 6 reachable states |
+| `setup-SHUT-*`, `hold-SHUT-*`, `pulse-HIT-*` | every start state and grid point of one constraint and edge |
+
+A test gate of the same form, a clocked-inverter latch with a NAND and an
+inverter, is kept in `tests/cases/icg/` with its `char.toml`, behavioural
+model, a LEF that gives its size, and a models sign-off configuration on its
+schematic. The commands below characterise it and judge it.
+
+```
+build/venv/bin/python -m garc.char --root tests/cases/icg --netlists tests/cases/icg/cells/garc_testicg_1 \
+    --lef tests/cases/icg/lef --out build/icg/lib --runs build/icg/char garc_testicg_1
+build/venv/bin/python -m garc.char.verilog --root tests/cases/icg --typical build/icg/lib/garc_tt_1p20V_25C.lib \
+    --corner build/icg/lib/garc_ss_1p08V_125C.lib --out build/icg/verilog garc_testicg_1
+signoff run tests/cases/icg/signoff.toml --only liberty,logic,arcs
+```
+
+On its schematic it took 11 runs at each corner, 0.59 core-minutes at tt and
+0.53 at ss (1.12 core-minutes, 0.15 minutes wall time on 8 workers), and the
+sign-off run passed liberty (15 items), logic (4) and arcs (43).
+
 Constraint tables have three slews on each axis, 0.0186 ns, 0.3294 ns and
 2.5074 ns, with the constrained pin as index_1 and the clock as index_2. A
 min_pulse_width table has the slew of the pulsed pin alone. Every output
@@ -203,6 +253,10 @@ The figures are defined as follows.
 | far delay | the delay of a switching Q in the same start state with the gap 0.5 ns past the bracket |
 | constraint pass | a Q that switches stays past 50 % of its swing from 1.1 times the far delay after its edge to the end of the window and ends past 90 %, and a Q that stands moves by at most 10 % of its swing and ends within that |
 | written constraint | the passing end of the last bracket, the greatest over the start states in which the order of the two edges decides Q (both levels of Q for setup, hold and clock pulses, T high for recovery and removal, every state of CK and T for the clear pulse) |
+| clock-gate delay, slew | HIT to CK as a combinational arc, the slower of the two states from which HIT falls |
+| clock-gate out energy | the internal energy of the HIT edges that pulse CK with SHUT held high, since a falling HIT after SHUT fell also turns the latch over |
+| clock-gate pulse width | the least low width of HIT after which the latch holds the level that SHUT had, the greater over both levels, and the least high width of HIT with SHUT high at which CK reaches 90 % of its swing and ends within 10 % of low |
+| clock-gate enable figure | where one figure is wanted, the worse of the rise_constraint and fall_constraint of SHUT at a grid point, as `garc.char.gate.enable_figures` reads it from the Liberty |
 | Verilog timing checks | the tt constraints at the first grid point (constrained, related slew index) of (0, 0), (1, 1), (2, 2) and further points whose values lie inside every corner's tables, with setup and hold in one `$setuphold`, recovery and removal in one `$recrem`, since a negative limit is legal only there, and `$width` for each pulse |
 
 Sign-off judges each constraint at one grid point. It takes the cell to work
