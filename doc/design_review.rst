@@ -345,3 +345,69 @@ garc_cntbit_1 joined it in step 3.
      - Minor
      - access.tcl logs SIGNAL and CLOCK pins.
      - make check (access): garc_cntbit_1 CK is reached at x = 1.200 um (track 2), y = 1.680 um in all 64 instances. access.tcl has no unit test of its own.
+
+6 Review of the first hit-latch proposal
+========================================
+
+The first proposal for garc_hitlatch_1 delays HIT by two inverters (hd), holds
+SHUT in a clocked-inverter latch that closes at HIT rising and opens again when
+hd falls, passes the latch through a filter that rises only once l exceeds lb
+by a PMOS threshold, and drives CK = hd · f through a NAND and an inverter. It
+was worked through with ngspice on sixteen extracted garc_cntbit_1 (T = 1) and
+a Metal3 row wire of 62 fF and 162 ohm in 16 segments, about 95 fF on CK, with
+every other device at 0.5 um and 0.3 fF on each inner node. The decks and
+results are in tests/cases/hitlatch_review/. None of the fixes below has been
+simulated yet, and the proposal is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - H1
+     - SHUT falls inside the aperture at HIT rising and the latch hangs with l and lb near 0.52 V at ss. The filter's pull-down is barely on, f decays over about 500 ps while hd is high, and CK holds a mid level (0.376 V for about 400 ps at 141 ps before HIT, and a non-monotonic edge at 140.915 ps). The bits of the run all stayed or all toggled only because they were identical.
+     - Serious
+     - A one-way filter, held low while the latch is open and shortly after it closes (pull-down and a series PMOS gated by a delayed ce), so that f rises at most once in a hit.
+     - A shutter bench that bisects SHUT to the latch's balance point and judges the CK waveform at the far end of the row, not only the count. The 1 ps sweep of the step passes at ss and tt while this case fails.
+   * - H2
+     - The latch resolves with a time constant of about 100 ps at ss (fit over 0.07 ps to 3.4 ps from the balance point). At 102.60 ps before HIT, CK starts 1297 ps after HIT and the pulse is about 900 ps shorter.
+     - Serious
+     - A hold pair of unstacked devices of about 1 um, and a small filter with f buffered, so that f and the NAND do not load l and lb. The minimum hit width adds a resolving allowance for a stated failure rate.
+     - The same bisection bench, giving the resolving time constant and the CK delay against the SHUT offset at tt and ss.
+   * - H3
+     - A NAND of 0.5 um and an inverter of P 1.12 um and N 0.74 um (the size of sg13g2_lgcp_1) give 627 ps from HIT to CK and a 655 ps CK rise at ss at the far end of the row. CK never reaches 80 % for a HIT up to 0.8 ns.
+     - Serious
+     - A NAND of 1.5 um and an inverter of P 4.48 um and N 2.96 um give 401 ps and 180 ps rise, 121 ps fall, at ss (259 ps and 121 ps at tt).
+     - Delay and slew rows of the hit latch at tt and ss with the row load.
+   * - H4
+     - With that driver at ss, a HIT of 0.40 ns gives a CK of 325 ps that lifts every Q past 50 % and lets it fall back, and 0.45 ns toggles all sixteen bits once.
+     - Minor
+     - The minimum hit width is at least 0.45 ns plus the resolving allowance of H2.
+     - Hit-width bench at ss that counts the crossings of each Q, not only its final level.
+   * - H5
+     - Two hits 0.25 ns apart at ss give two CK pulses but only the first is counted; 0.30 ns counts both.
+     - Minor
+     - The datasheet states a least HIT low time of about 0.45 ns at ss, the bit slice's CK low pulse with margin. The rise-to-rise spacing stays with case C5.
+     - Two-hit bench at ss.
+   * - H6
+     - A power-up with HIT high gives a CK pulse once the supply is up, with SHUT low, at both corners.
+     - Minor
+     - The datasheet asks for RST_N low until HIT has been low once after power-up.
+     - A power-up bench: HIT high, SHUT low, RST_N released after HIT falls, every Q at 0.
+   * - H7
+     - SHUT edges from 150 ps before to 300 ps after HIT falling, and SHUT glitches of 30 ps and 100 ps while HIT is high.
+     - None
+     - None needed. CK changed by less than 0.5 mV.
+     - Bench rows of their own.
+
+The latch decides before HIT's 50 % point: SHUT rising counts when it is at
+least 103 ps (ss) or 63 ps (tt) ahead of HIT, and SHUT falling still counts when
+it is later than 141 ps (ss) or 92 ps (tt) ahead. These figures belong in the
+setup and hold of SHUT. The fixes add a delayed ce, a larger latch, a filter
+buffer and a driver about four times the kit's, so the next proposal is
+expected to need well over the 20-site ceiling; it is to be reviewed again
+before it is drawn.
