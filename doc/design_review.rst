@@ -70,7 +70,7 @@ covering test that does not exist yet is marked with the step that brings it.
      - Serious
      - Width target 31 sites (14.88 um) and ceiling 35 sites (16.80 um). The area comparison is stated from the drawn width.
      - The cntbit_area limit (63.504 um2) in signoff/slices.limits.toml, judged on the drawn cell.
-     - The ceiling is locked in the slice limits. garc_cntbit_1 is drawn at 33 sites (15.84 um), 2 sites over the target and 2 under the ceiling, with 32 transistors (a transmission-gate master-slave flip-flop whose master input selects Q or its inverse by T). Its wiring comes from a router on an 85 nm grid (garc/route.py). The same placement pressed into 31 and 32 sites left 30 to 135 crowded grid nodes after 120 router passes, so those widths were not reached. signoff lvs gives garc_cntbit_1.area_um2 = 59.875 um2, under the 63.504 um2 ceiling; the spec row measures the bounding box of all layers and stands in signoff/pending as for the other slices.
+     - The ceiling is locked in the slice limits. garc_cntbit_1 is drawn at 33 sites (15.84 um), 2 sites over the target and 2 under the ceiling, with 32 transistors (a transmission-gate master-slave flip-flop whose master input selects Q or its inverse by T). Its wiring comes from a router on an 85 nm grid (garc/route.py). The same placement pressed into 31 and 32 sites left 30 to 135 crowded grid nodes after 120 router passes. A later 32-site placement (closer strips) routed at pass 109 and passed signoff drc, lvs, abutment, lef, original and pex, but its characterisation stopped at tt where ngspice reported a time step too small at node ckb in one point of the T hold search (T ramp of 2.5 ns); it was not pursued, and the cell stays at 33 sites. Two 31-site placements did not route in 200 passes at three settings of the router. signoff lvs gives garc_cntbit_1.area_um2 = 59.875 um2, under the 63.504 um2 ceiling; the spec row measures the bounding box of all layers and stands in signoff/pending as for the other slices.
    * - R8
      - Between a bit slice and its propagate slice eight row nets (CK, RST_N, C, S, Q, T, H and L) fill the eight Metal3 tracks, and the PFAL row needs 11.
      - Serious

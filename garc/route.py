@@ -358,14 +358,33 @@ def shapes(grid, paths):
                 poly.insert(db.Box(x - POLY_HALF, y - POLY_HALF, x + POLY_HALF, y + POLY_HALF))
         fixed_m1 = db.Region([db.Box(*b) for n, *b in grid.p.m1 if n == net])
         fixed_poly = db.Region([db.Box(*b) for n, *b in grid.p.poly if n == net])
-        m1 = ((m1 + fixed_m1).merged().sized(85).sized(-85) - fixed_m1).merged()
-        poly = ((poly + fixed_poly).merged().sized(85).sized(-85) - fixed_poly).merged()
+        m1 = (_filled(m1 + fixed_m1, rule("M1.b")) - fixed_m1).merged()
+        poly = (_filled(poly + fixed_poly, rule("Gat.b")) - fixed_poly).merged()
         out[net] = {
             "metal1": [[b.left, b.bottom, b.right, b.top] for b in _boxes(m1)],
             "poly": [[b.left, b.bottom, b.right, b.top] for b in _boxes(poly)],
             "contact": [[x, y, 2 * PAD_M1[0], 2 * PAD_M1[1]] for x, y in _cuts(contacts)],
         }
     return out
+
+
+def _filled(region, space):
+    """One net's shapes with gaps and notches under its spacing filled.
+
+    A closing fills straight gaps; a notch across two corners that touch
+    diagonally survives it, so each notch still under the spacing is filled
+    with the box that spans its two edges, which keeps to the grid."""
+    region = region.merged().sized(85).sized(-85)
+    for _ in range(3):
+        notches = region.notch_check(space)
+        if notches.is_empty():
+            break
+        grid = tech.nm(tech.GRID)
+        boxes = db.Region([db.Box(b.left // grid * grid, b.bottom // grid * grid,
+                                  -(-b.right // grid) * grid, -(-b.top // grid) * grid)
+                           for b in (pair.bbox() for pair in notches.each())])
+        region = (region + boxes).merged()
+    return region
 
 
 def _cuts(contacts):

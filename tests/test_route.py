@@ -121,3 +121,22 @@ def test_an_unreachable_terminal_fails(cell):
 def test_unknown_cell_is_refused():
     with pytest.raises(SystemExit, match="unknown cell"):
         route.main(["garc_nothing_1"])
+
+
+def test_a_diagonal_notch_of_one_net_is_filled_on_the_grid():
+    import klayout.db as db
+    # a left column whose corner meets a stepped right part across 95 nm diagonally
+    region = db.Region([db.Box(0, 0, 160, 330), db.Box(0, 0, 1010, 160),
+                        db.Box(340, 0, 500, 425), db.Box(255, 425, 500, 1445)])
+    assert not region.merged().sized(85).sized(-85).notch_check(180).is_empty()
+    filled = route._filled(region, 180)
+    assert filled.notch_check(180).is_empty()
+    for polygon in filled.each():
+        for point in polygon.each_point_hull():
+            assert point.x % 5 == 0 and point.y % 5 == 0
+
+
+def test_shapes_further_apart_than_the_spacing_stay_apart():
+    import klayout.db as db
+    region = db.Region([db.Box(0, 0, 160, 330), db.Box(340, 0, 500, 330)])
+    assert route._filled(region, 180).count() == 2
