@@ -355,8 +355,9 @@ hd falls, passes the latch through a filter that rises only once l exceeds lb
 by a PMOS threshold, and drives CK = hd · f through a NAND and an inverter. It
 was worked through with ngspice on sixteen extracted garc_cntbit_1 (T = 1) and
 a Metal3 row wire of 62 fF and 162 ohm in 16 segments, about 95 fF on CK, with
-every other device at 0.5 um and 0.3 fF on each inner node. The decks and
-results are in tests/cases/hitlatch_review/. None of the fixes below has been
+every other device at 0.5 um and 0.3 fF on each inner node. The case lists
+and results are in tests/cases/hitlatch_review/, whose bench.py writes and
+runs the decks. None of the fixes below has been
 simulated yet, and the proposal is not built.
 
 .. list-table::

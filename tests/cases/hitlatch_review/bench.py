@@ -14,7 +14,7 @@ import numpy
 
 HERE    = pathlib.Path(__file__).resolve().parent
 REPO    = HERE.parents[2]
-PDK     = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK     = pathlib.Path(os.environ["PDK_ROOT"])
 MODELS  = PDK / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI    = PDK / "ihp-sg13g2/libs.tech/ngspice/osdi"
 NETLIST = REPO / "build/extracted/garc_cntbit_1.spice"
