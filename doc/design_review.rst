@@ -338,7 +338,7 @@ garc_cntbit_1 joined it in step 3.
    * - B3
      - The tie-spacing rules LU.a and LU.b pass on the block even with every garc_endtap_1 removed while kit stand-ins with ties of their own fill the rows, so the block does not show that the taps suffice.
      - Minor
-     - None in the block; the tiler's tie-distance test (step 7) judges the taps of the tiled counters. Since step 3 the bits are garc_cntbit_1, which holds no tie; the probe without taps has not been run again.
+     - None in the block; the tiler's tie-distance test (step 7) judges the taps of the tiled counters. The probe was run again with garc_cntbit_1 in the block: with every garc_endtap_1 emptied in a copy of 6_final.gds, the kit's maximal deck gives no LU.a or LU.b error, because the kit's fill cells (sg13g2_fill_1 and sg13g2_fill_2) and the kit cells left in the block hold ties of their own. Its 28 errors were all M1.d, on the routing stubs left at the emptied tap pins.
      - signoff routed (LU.a and LU.b), and the tiler test of step 7.
    * - B4
      - OpenROAD takes a pin's use from its Liberty, so the CK pin of garc_cntbit_1 is a CLOCK pin, which access.tcl passed over as no signal; access.py then found no access point for it.
