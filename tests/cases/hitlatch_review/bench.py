@@ -40,7 +40,7 @@ def pwl(start, edges, vdd):
         points.append((time - RAMP / 2, level * vdd))
         points.append((time + RAMP / 2, new * vdd))
         level = new
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.12e} {v:.4f}" for t, v in points) + ")"
 
 
 def source(name, case, vdd):
@@ -81,7 +81,7 @@ def deck(case):
         "run",
         "set wr_vecnames",
         "set wr_singlescale",
-        "wrdata out.txt " + " ".join(f"v({p})" for p in PROBES)
+        "wrdata out.txt " + " ".join(f"v({p})" for p in PROBES + case.get("probes", []))
         + (" " + " ".join(f"v(q{i})" for i in range(16)) if load == "row" else ""),
         ".endc",
         ".end",
@@ -122,7 +122,8 @@ def measure(case, folder):
     names = data.dtype.names
     time = data[names[0]]
     vdd = CORNERS[case["corner"]]["vdd"]
-    column = {p: data[names[i + 1]] for i, p in enumerate(PROBES)}
+    probes = PROBES + case.get("probes", [])
+    column = {p: data[names[i + 1]] for i, p in enumerate(probes)}
     result = {"name": case["name"], "corner": case["corner"]}
     for probe in ("ck", "ckf", "xh.f", "xh.n"):
         result[probe + "_x"] = crossings(time, column[probe], vdd / 2)
@@ -130,13 +131,16 @@ def measure(case, folder):
     result["ckf_lo"] = crossings(time, column["ckf"], 0.2 * vdd)
     result["ckf_hi"] = crossings(time, column["ckf"], 0.8 * vdd)
     result["hit_x"] = crossings(time, column["hit"], vdd / 2)
+    result["ckf_levels"] = [len(crossings(time, column["ckf"], k * vdd / 10)) for k in range(1, 10)]
+    for probe in case.get("probes", []):
+        result[probe + "_x"] = crossings(time, column[probe], vdd / 2)
     diff = column["xh.l"] - column["xh.lb"]
     result["resolve_x"] = crossings(time, numpy.abs(diff), vdd / 2)
-    if len(names) > len(PROBES) + 1:
-        final = [float(data[names[len(PROBES) + 1 + i]][-1]) for i in range(16)]
+    if len(names) > len(probes) + 1:
+        final = [float(data[names[len(probes) + 1 + i]][-1]) for i in range(16)]
         result["q_end"] = [round(v / vdd, 3) for v in final]
         result["toggled"] = sum(v > vdd / 2 for v in final)
-        result["toggles"] = [len(crossings(time, data[names[len(PROBES) + 1 + i]], vdd / 2)) for i in range(16)]
+        result["toggles"] = [len(crossings(time, data[names[len(probes) + 1 + i]], vdd / 2)) for i in range(16)]
         result["q_mid"] = sum(0.2 * vdd < v < 0.8 * vdd for v in final)
     return result
 
