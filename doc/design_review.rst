@@ -412,3 +412,64 @@ setup and hold of SHUT. The fixes add a delayed ce, a larger latch, a filter
 buffer and a driver about four times the kit's, so the next proposal is
 expected to need well over the 20-site ceiling; it is to be reviewed again
 before it is drawn.
+
+7 Review of the second hit-latch proposal
+=========================================
+
+The second proposal (tests/cases/hitlatch_review/proposal2.spice) adds a
+one-way filter armed by hdb = !hd, a hold pair of 1 um devices switched on only
+while the latch is closed and written from SHUT and its inverse while open, a
+two-inverter buffer of f, and a NAND of 1.5 um with an inverter of P 4.48 um
+and N 2.96 um. It was worked through with 215 ngspice runs at ss and tt on the
+same row load, with bisections of the SHUT edge and of the HIT gap to the
+latch's balance point (r2_bisect.py and r2_resolve.py there). It is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - J1
+     - H1 stays open at ss. With SHUT within about 1e-3 ps of the balance point and HIT 1.5 ns wide, CK at the far end of the row gives runts of 4 ps to 302 ps peaking at 0.81 V to 0.94 V, and the runts of 293 ps and 302 ps drive every Q past 50 % and back. A late f is still cut off when hd falls. At tt the same hit stays clean down to about 1e-7 ps from balance.
+     - Serious
+     - To be designed: end the filter's arming at a fixed delay after HIT rises rather than at HIT falling, and make f a regenerating stage, so that the minimum hit width is that delay plus a full pulse; state a failure rate from the resolving time constant.
+     - SHUT bisection to the balance point on both edges at ss and tt, judging the CK waveform at 10 % and 90 % and the crossings of each Q. A 1 ps sweep cannot see a window of about 1 fs.
+   * - J2
+     - The resolving time constant is 66 ps to 69 ps at ss (about 55 ps within 3e-3 ps of balance) and 38 ps at tt, against about 100 ps before. Each 150 ps of hit width cuts the failure window only tenfold at ss.
+     - Serious
+     - As J1.
+     - The same bisection, which fits the time constant.
+   * - J3
+     - HIT to CK at the row end is 757 ps at ss and 481 ps at tt, with rises of 180 ps and 121 ps and falls of 123 ps and 78 ps, because CK's rise waits for the filter chain (hdb 208 ps, f 327 ps, fb 489 ps, n 591 ps at ss). HIT falling to CK falling is 366 ps at ss, so the CK pulse is about 0.39 ns shorter than the hit.
+     - Serious
+     - To be designed: arm the filter from ceb with a larger filter, NAND and a tapered driver, or delay CK's fall to keep the pulse near the hit width while the latch stays closed until CK has fallen.
+     - Delay and slew rows at tt and ss with the row load.
+   * - J4
+     - With SHUT held high at ss, a hit of 0.77 ns counts and 0.76 ns leaves every Q at mid level; 0.70 ns to 0.75 ns lets every Q toggle and fall back. At tt 0.50 ns counts.
+     - Serious
+     - The minimum hit width is at least 0.77 ns at ss plus the resolving allowance, or less once J3 is fixed.
+     - Hit-width sweep at ss counting each Q's crossings, at the best SHUT and at a bisected SHUT.
+   * - J5
+     - The latch opens 468 ps after HIT falls at ss (303 ps at tt) and takes about 330 ps more to write. When SHUT falls during a hit, the next hit is still counted at gaps of 0.30 ns to 0.60 ns at ss; when it rises, the next hit is missed up to 0.45 ns. This departs from the latch_posedge model.
+     - Serious
+     - To be designed: drive ce from a lightly loaded tap of hd, strengthen the NOR pull-up and the write inverters, and state a least low time that covers opening and writing (over 0.75 ns at ss as it stands).
+     - Two-hit bench with SHUT changing during the first hit and the gap swept, at ss and tt.
+   * - J6
+     - A HIT gap of 611.348 ps at ss, with SHUT falling 1.1 ns before the second hit, leaves the latch at its balance point and gives a CK runt of 325 ps starting 1516 ps after HIT, with no SHUT edge near HIT rising.
+     - Serious
+     - As J5, with this entry into the balance point counted in the failure rate.
+     - Bisection of the HIT gap (r2_bisect.py).
+   * - J7
+     - Two hits 0.20 ns apart with SHUT high, SHUT edges near HIT falling, SHUT glitches during a hit, the race between closing and arming (closing at +151 ps, arming at +208 ps at ss), f at HIT falling, charge sharing on the switched pair, and its write.
+     - None
+     - None needed. Power-up with HIT high still pulses CK (H6).
+     - Bench rows of their own.
+
+The balance points of SHUT lie at 156.79 ps (rising) and 191.61 ps (falling)
+before HIT at ss, and at 99.65 ps and 121.64 ps at tt, about 55 ps earlier than
+with the first proposal. A third proposal is needed before the hit latch is
+drawn.

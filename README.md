@@ -46,8 +46,9 @@ The bit slice garc_cntbit_1 is 33 sites wide, 2 sites over its target of 31
 and 2 under its ceiling of 35 (section 4 gives how it is drawn). The hit latch
 garc_hitlatch_1 has its behavioural model and its `char.toml` in
 `cells/garc_hitlatch_1/`. Its first circuit was worked through with ngspice
-cases at ss and tt and failed (cases H1 to H7 of `doc/design_review.rst`). A
-second circuit is under review, so it has no schematic, layout or Liberty yet. The PFAL slices, the register garc_dbit_1
+cases at ss and tt and failed (cases H1 to H7 of `doc/design_review.rst`), and
+so did a second one (cases J1 to J7). It has no schematic, layout or Liberty
+yet. The PFAL slices, the register garc_dbit_1
 and the tiled counters are not built yet. Each of these has a row in
 `signoff/pending`.
 
