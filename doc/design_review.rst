@@ -473,3 +473,14 @@ The balance points of SHUT lie at 156.79 ps (rising) and 191.61 ps (falling)
 before HIT at ss, and at 99.65 ps and 121.64 ps at tt, about 55 ps earlier than
 with the first proposal. A third proposal is needed before the hit latch is
 drawn.
+
+Any latch that decides between counting and not counting has a balance point
+for the SHUT time, and near it the decision comes arbitrarily late, so no
+circuit gives a full CK pulse or none for every SHUT time that a bisection can
+reach. What a design can bound is the width of the window of SHUT times
+within which the count can come out partial, which shrinks by a factor e for
+each resolving time constant of hit width. The second proposal's window at ss
+is about 1e-3 ps wide with a hit of 1.5 ns (J1). The third proposal is to be
+judged by that width at ss and tt, measured by bisection and stated with the
+minimum hit width as a failure rate for a stated hit rate, besides the 1 ps
+sweep of the step.
