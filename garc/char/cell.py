@@ -137,24 +137,33 @@ def load(name, netlist, lef_path=None, root=tech.ROOT):
     return Cell(name, ports, inputs, outputs, functions, size, netlist, flop, gate)
 
 
-def read_flop(name, entry, inputs):
-    """The [ff] table of char.toml: state names, clock pin, next state and clear."""
+def _table(name, section, entry, keys):
+    """Refuse a char.toml section that is no table, or has unknown or missing keys."""
     if not isinstance(entry, dict):
-        raise CharError(f"{name}: [ff] of char.toml must be a table")
-    unknown = sorted(set(entry) - set(FF_KEYS))
+        raise CharError(f"{name}: [{section}] of char.toml must be a table")
+    unknown = sorted(set(entry) - set(keys))
     if unknown:
-        raise CharError(f"{name}: [ff] has unknown keys {', '.join(unknown)}")
-    missing = [key for key in FF_KEYS if key not in entry]
+        raise CharError(f"{name}: [{section}] has unknown keys {', '.join(unknown)}")
+    missing = [key for key in keys if key not in entry]
     if missing:
-        raise CharError(f"{name}: [ff] lacks {', '.join(missing)}")
+        raise CharError(f"{name}: [{section}] lacks {', '.join(missing)}")
 
-    names = entry["state"]
+
+def _state_names(name, section, names, stored, pins):
+    """Two different identifiers for a stored level and its inverse, neither a pin."""
     if not (isinstance(names, list) and len(names) == 2 and all(isinstance(word, str) for word in names)
             and all(re.fullmatch(r"[A-Za-z_]\w*", word) for word in names) and names[0] != names[1]):
-        raise CharError(f"{name}: [ff] state must be two different names, the state and its inverse")
-    clash = sorted(set(names) & set(inputs))
+        raise CharError(f"{name}: [{section}] state must be two different names, {stored} and its inverse")
+    clash = sorted(set(names) & set(pins))
     if clash:
-        raise CharError(f"{name}: [ff] state name {clash[0]} is also a pin")
+        raise CharError(f"{name}: [{section}] state name {clash[0]} is also a pin")
+    return names
+
+
+def read_flop(name, entry, inputs):
+    """The [ff] table of char.toml: state names, clock pin, next state and clear."""
+    _table(name, "ff", entry, FF_KEYS)
+    names = _state_names(name, "ff", entry["state"], "the state", inputs)
 
     clock = entry["clocked_on"]
     if not isinstance(clock, str) or clock not in inputs:
@@ -178,14 +187,7 @@ def read_flop(name, entry, inputs):
 
 def read_gate(name, entry, inputs, outputs):
     """The [icg] table of char.toml: kind, clock, enable and out pins, and the names of the latched enable."""
-    if not isinstance(entry, dict):
-        raise CharError(f"{name}: [icg] of char.toml must be a table")
-    unknown = sorted(set(entry) - set(ICG_KEYS))
-    if unknown:
-        raise CharError(f"{name}: [icg] has unknown keys {', '.join(unknown)}")
-    missing = [key for key in ICG_KEYS if key not in entry]
-    if missing:
-        raise CharError(f"{name}: [icg] lacks {', '.join(missing)}")
+    _table(name, "icg", entry, ICG_KEYS)
 
     kind = entry["kind"]
     if kind not in ICG_KINDS:
@@ -201,11 +203,5 @@ def read_gate(name, entry, inputs, outputs):
         raise CharError(f"{name}: a clock gate has the inputs {entry['clock']} and {entry['enable']} and the "
                         f"output {entry['out']} alone, not {', '.join(inputs + outputs)}")
 
-    names = entry["state"]
-    if not (isinstance(names, list) and len(names) == 2 and all(isinstance(word, str) for word in names)
-            and all(re.fullmatch(r"[A-Za-z_]\w*", word) for word in names) and names[0] != names[1]):
-        raise CharError(f"{name}: [icg] state must be two different names, the latched enable and its inverse")
-    clash = sorted(set(names) & (set(inputs) | set(outputs)))
-    if clash:
-        raise CharError(f"{name}: [icg] state name {clash[0]} is also a pin")
+    names = _state_names(name, "icg", entry["state"], "the latched enable", inputs + outputs)
     return Gate(kind, names[0], names[1], entry["clock"], entry["enable"], entry["out"])

@@ -231,7 +231,7 @@ def plan(cell, corner):
     runs = [LeakRun(cell, corner)]
 
     # Clock to output
-    toggles = [state for state in reachable if _level(model, state, clock) == 0
+    toggles = [state for state in reachable if pin_level(model, state, clock) == 0
                and all(level == 0 for level in model.shown(state).values())
                and model.shown(model.moves(state, [clock, clock])) != model.shown(state)]
     if not toggles:
@@ -246,15 +246,19 @@ def plan(cell, corner):
                 runs.append(EdgeRun(cell, corner, f"{pin}-clear-{model.name(state)}", pin, 1, [(state, GRID)],
                                     stimulus.ACCURATE))
 
-    # Input pulses
-    for pin in model.inputs:
-        cases = [(state, SLEW_ROW) for state in reachable if _level(model, state, pin) == 0]
-        runs.append(EdgeRun(cell, corner, f"{pin}-pulses", pin, 2, cases))
+    return runs + pulses_and_constraints(cell, corner, model, reachable)
 
+
+def pulses_and_constraints(cell, corner, model, reachable):
+    """Pulse runs of each input from every state in which it is low, and the constraint searches."""
+    runs = []
+    for pin in model.inputs:
+        cases = [(state, SLEW_ROW) for state in reachable if pin_level(model, state, pin) == 0]
+        runs.append(EdgeRun(cell, corner, f"{pin}-pulses", pin, 2, cases))
     return runs + [search.SearchRun(cell, corner, constraint) for constraint in search.constraints(model)]
 
 
-def _level(model, state, pin):
+def pin_level(model, state, pin):
     return state[0][model.inputs.index(pin)]
 
 
@@ -301,7 +305,7 @@ def edge_energy(run, state, point, values, k, leakage):
 
 def pin_capacitance(run, state, values, k):
     """(charge over swing of edge k of the run's pin in pF, whether the edge rises)."""
-    rising = _level(run.model, run.states[state][k + 1], run.pin) == 1
+    rising = pin_level(run.model, run.states[state][k + 1], run.pin) == 1
     farads = (-values[f"c{k}"] if rising else values[f"c{k}"]) / run.corner.vdd
     if not farads > 0:
         raise CharError(f"{run.cell.name}: {run.pin} takes no charge on edge {k} from {run.model.name(state)}")
@@ -328,7 +332,7 @@ def input_figures(results, leakage):
                 before, after = run.states[state][k], run.states[state][k + 1]
                 if point[1] != 0 or model.shown(before) != model.shown(after):
                     continue
-                name = "rise_power" if _level(model, after, run.pin) else "fall_power"
+                name = "rise_power" if pin_level(model, after, run.pin) else "fall_power"
                 row = energies.setdefault(run.pin, {}).setdefault(condition(model, before, run.pin), {}) \
                     .setdefault(name, [None] * len(SLEWS))
                 value = edge_energy(run, state, point, values, k, leakage) * 1e12
@@ -348,7 +352,7 @@ def output_arcs(cell, results, leakage):
                 edge = "rise" if level else "fall"
                 found[out].append({
                     "related": run.pin, "edge": edge, "clear": run.model.cleared(run.states[state][k + 1][0]),
-                    "follows": _level(run.model, run.states[state][k + 1], run.pin) == level, "gate": bool(run.model.gate),
+                    "follows": pin_level(run.model, run.states[state][k + 1], run.pin) == level, "gate": bool(run.model.gate),
                     f"cell_{edge}": _grid(lambda point: mine[point][f"d{k}"] * 1e9),
                     f"{edge}_transition": _grid(lambda point: mine[point][f"s{k}"] * 1e9),
                     f"{edge}_power": _grid(lambda point: edge_energy(run, state, point, mine[point], k, leakage) * 1e12),

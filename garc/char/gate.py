@@ -2,8 +2,8 @@
 # gate.py : runs and Liberty content of a clock-gating slice
 # ============================================================================
 
-from garc.char import CharError, flop, liberty, machine, search, stimulus, tables
-from garc.char.flop import GRID, SLEW_ROW, EdgeRun, LeakRun
+from garc.char import CharError, flop, liberty, machine, stimulus, tables
+from garc.char.flop import GRID, EdgeRun, LeakRun
 
 EDGE_TABLES = ("rise_constraint", "fall_constraint")
 
@@ -21,7 +21,7 @@ def plan(cell, corner):
     runs = [LeakRun(cell, corner)]
 
     # Clock to out, enable high
-    passing = [state for state in reachable if _level(model, state, clock) == 0
+    passing = [state for state in reachable if flop.pin_level(model, state, clock) == 0
                and all(level == 0 for level in model.shown(state).values())
                and model.shown(model.move(state, clock)) != model.shown(state)]
     if not passing:
@@ -38,16 +38,8 @@ def plan(cell, corner):
             runs.append(EdgeRun(cell, corner, f"{clock}-edge-{model.name(state)}", clock, 1, [(state, GRID)],
                                 stimulus.ACCURATE))
 
-    # Input pulses, the out held low with the enable low among them
-    for pin in model.inputs:
-        cases = [(state, SLEW_ROW) for state in reachable if _level(model, state, pin) == 0]
-        runs.append(EdgeRun(cell, corner, f"{pin}-pulses", pin, 2, cases))
-
-    return runs + [search.SearchRun(cell, corner, constraint) for constraint in search.constraints(model)]
-
-
-def _level(model, state, pin):
-    return state[0][model.inputs.index(pin)]
+    # Input pulses, the out held low with the enable low among them, and constraints
+    return runs + flop.pulses_and_constraints(cell, corner, model, reachable)
 
 
 # ----------------------------------------------------------------------------
