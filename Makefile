@@ -15,13 +15,17 @@ NETLISTS  := $(CELLS:%=build/extracted/%.spice)
 LIBS      := $(CORNERS:%=build/lib/%.lib)
 MODELS    := $(CELLS:%=build/verilog/%.v)
 BLOCK     := build/block
+COUNTERS  := garc_cnt8_csel garc_cnt16_csel
+TILER     := $(wildcard garc/tiler/*.py) garc/tiler/tracks.toml
+ROWS      := $(foreach counter,$(COUNTERS),build/counters/$(counter).gds build/counters/$(counter).lef build/counters/$(counter).spice)
 
 STAGE    = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all views lib block check test signoff crosscheck report access blocksim pending lef-commit lib-commit verilog-commit report-commit clean
+.PHONY: all views lib block counters describe picture check test signoff signoff-counters crosscheck report access blocksim pending \
+        lef-commit lib-commit verilog-commit report-commit counters-commit clean
 .SECONDEXPANSION:
 
-all: views lib $(MODELS) block
+all: views lib $(MODELS) counters block
 
 # ----------------------------------------------------------------------------
 # Python environment
@@ -88,16 +92,44 @@ $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds &: $(BLOCK)/src/garc_column.v $(BLOCK)
 block: $(BLOCK)/6_final.odb
 
 # ----------------------------------------------------------------------------
+# Tiled counters
+# ----------------------------------------------------------------------------
+# The descriptions in counters/ are written by `make describe` from the track
+# table and the drawn slices, and committed; the build reads them as they are,
+# so that a fault planted in a description reaches the layout and the
+# schematic alike.
+
+$(ROWS) &: $(COUNTERS:%=counters/%.toml) $(TILER) $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) \
+        signoff/slices.toml $(SOURCES) $(VENV)/ready
+	$(PYTHON) -m garc.tiler build $(COUNTERS)
+
+counters: $(ROWS)
+
+describe: $(GDS)
+	$(PYTHON) -m garc.tiler describe $(COUNTERS)
+
+build/counters/garc_cnt8_csel.png: build/counters/garc_cnt8_csel.gds garc/tiler/picture.py
+	$(PYTHON) -m garc.tiler.picture garc_cnt8_csel --gds $< --out $@ --pieces 4
+
+picture: build/counters/garc_cnt8_csel.png
+
+counters-commit: counters
+	cp $(COUNTERS:%=build/counters/%.lef) $(COUNTERS:%=build/counters/%.spice) counters/
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-check: test crosscheck report access blocksim signoff
+check: test crosscheck report access blocksim signoff signoff-counters
 
 test: $(VENV)/ready
 	$(STAGE) $(PYTHON) -m pytest -q tests
 
 signoff: all
 	$(STAGE) signoff run signoff/slices.toml
+
+signoff-counters: all
+	$(STAGE) signoff run signoff/counters.toml
 
 crosscheck: $(VENV)/ready
 	$(STAGE) $(PYTHON) -m garc.char.crosscheck

@@ -14,7 +14,7 @@ OpenROAD beside the kit's own cells.
 ## 1 Set-up and checks
 
 Two commands set up and check the library on a fresh machine with the tools
-of section 7 on the PATH. The first builds the Python environment, the
+of section 8 on the PATH. The first builds the Python environment, the
 layouts, the extracted netlists, the Liberty files, the Verilog models and
 the routed block. The second runs the unit tests, the second-simulation
 checks of section 5, the comparison with the kit cells, the checks of the
@@ -300,7 +300,7 @@ The comparison with the kit cells that each slice replaces is kept in
 `doc/comparison.rst` and printed by `make check`. `make report-commit`
 renews it after `make lib-commit`.
 
-## 6 Routed block and use in OpenROAD-flow-scripts
+## 7 Routed block and use in OpenROAD-flow-scripts
 
 The slices are ordinary row cells, so an OpenROAD-flow-scripts design on the
 ihp-sg13g2 platform can place and route them beside the kit's cells. After
@@ -371,7 +371,7 @@ also runs two checks of the block's own.
 | access points | `flow/block/access.py` | the access point that the router chose for each pin of each slice lies on the pin's Metal2 track, on a Metal1 track k = 2 to 7 and inside the pin |
 | hit count | `flow/block/simulate.py` | an Icarus Verilog run of the block with the cell models, from reset, ends at the expected count on every counter after a fixed list of hits with the shutter open and closed, one counter passing the wrap |
 
-## 7 Tools
+## 8 Tools
 
 The library needs the following tools on the PATH: `signoff` (the project's
 sign-off), KLayout, Magic, Netgen, OpenSTA and Yosys, as used by `signoff`,
