@@ -6,12 +6,13 @@ The architecture of the library (*garc slice library for IHP SG13G2:
 architecture*) was reviewed before design work began, and the findings are
 recorded in *Design review of the architecture*. This table keeps each finding
 with the fix that the project adopted, the test or run that covers it and its
-status. The library is at step 4 of the order of work (the architecture,
-section 11). The PCells, garc_csprop_1, garc_csmux_1 and garc_endtap_1 pass
-drc, lvs, pex, lef, original and abutment in sign-off, and their Liberty at tt
-and ss and Verilog models pass liberty, logic and arcs. The routed block
-garc_column, placed and routed by OpenROAD-flow-scripts with these slices,
-passes the routed check.
+status. The library is at step 5 of the order of work (the architecture,
+section 11). The PCells, garc_cntbit_1, garc_csprop_1, garc_csmux_1 and
+garc_endtap_1 pass drc, lvs, pex, lef, original and abutment in sign-off, and
+their Liberty at tt and ss and Verilog models pass liberty, logic and arcs.
+The routed block garc_column, placed and routed by OpenROAD-flow-scripts with
+these slices, passes the routed check. The tiled counters garc_cnt8_csel and
+garc_cnt16_csel pass drc, lvs, pex, lef, original and logic at tt and ss.
 
 1 Findings of the architecture review
 =====================================
@@ -34,19 +35,19 @@ covering test that does not exist yet is marked with the step that brings it.
      - Serious
      - RST_N is held high through ``legal``. Runs start from 0xFB (8 bits) or 0xFFFB (16 bits) and count about nine hits. Reset is judged on garc_cntbit_1 and by the counter bench.
      - signoff logic of garc_cnt8_csel and garc_cnt16_csel, and the cut_carry_strength fault.
-     - Not built yet. Comes with step 7, and the reset of garc_cntbit_1 with step 3. Extended by C2 and C6.
+     - Built in step 5. The logic runs of garc_cnt8_csel and garc_cnt16_csel hold RST_N high through ``legal``, start from 0xFB and 0xFFFB with the slave latch of each bit preset, and count nine hits, through the wrap to 0x04 and 0x0004. They pass at tt and ss, and the cut_carry_strength fault fails the logic of garc_cnt8_csel (run 1 of the tiled counters, section 9). The reset of garc_cntbit_1 was built in step 3. Extended by C2 and C6.
    * - R2
      - The first PFAL option fed the next count into a toggle slice (0x03 gave 0x07) and read levels that are valid for one quarter of the power-clock period, while HIT is unrelated to PC.
      - Serious
      - The option is synchronous to PC. Its levels are balanced to one final phase, garc_dbit_1 registers capture on a strobe from that phase, and a hit is held until the strobe. The part is reviewed before it is built.
      - PFAL option bench with hits at random PC phases from a fixed seed, at tt and ss.
-     - Not built yet. Reviewed with step 6, bench with step 10. Extended by C3 and C4.
+     - Not built yet. Reviewed with step 8, bench with step 10. Extended by C3 and C4.
    * - R3
      - With PC held as a DC supply at ss, a PFAL sum slice leaves S between 0.10 V and 0.36 V where its Verilog model gives 1.
      - Serious
      - PC is a clock input in Verilog and Liberty, judged with ``precharge = "!PC"`` and ``legal = "(A ^ AN) & (B ^ BN)"``, first on one slice with ``signoff run --only logic``. The trapezoidal bench gives swing and energy.
      - signoff logic of the PFAL slices, and the power-clock bench.
-     - Not built yet. Comes with step 6.
+     - Not built yet. Comes with step 8.
    * - R4
      - The first plan needed about 34 minutes on 8 cores, which grows to about 136 minutes on a 2-core machine against a limit of 60 minutes.
      - Serious
@@ -58,7 +59,7 @@ covering test that does not exist yet is marked with the step that brings it.
      - Serious
      - 2t is mapped onto m SI to SO arcs of garc_csprop_1, and N(2tinv + t) onto N - 1 CI to CO arcs of garc_csmux_1 plus one C to T arc. Launch and capture stay outside the formula. Each term is compared with its measured arc.
      - Term table of the delay study at tt and ss, with a hand calculation at one point.
-     - Not built yet. Comes with step 8.
+     - Not built yet. Comes with step 7.
    * - R6
      - An access point on Metal1 track k = 1 (y = 0.42 um) brings the pin's Metal1 within 0.055 um of the VSS rail, where M1.b needs 0.18 um.
      - Serious
@@ -76,19 +77,19 @@ covering test that does not exist yet is marked with the step that brings it.
      - Serious
      - An endtap at each block start drives S(0) and G, so the tie nets stay local. The tiler holds one track table. Metal4 stays free, and the PFAL option may use Metal5 for its power-clock phases.
      - Tiler test that each row net has a track and that no two stubs on one Metal2 track overlap.
-     - Not built yet. Comes with step 7.
+     - Built in step 5. The track table of the tiler gives each class of row net its Metal3 track, and an endtap at each block start drives S of its first bit and G of its mux, so H and L stay local. Seven classes use seven of the eight tracks, and HIT and SHUT share the tracks of Q and T over the hit latch. The tiler refuses a net whose class has no track and Metal2 stubs that come closer than M2.b on one track (tests/test_tiler.py).
    * - R9
      - At ss a 0.7 ns hit on a 16-bit row with about 95 fF on CK toggles bits 0 to 5 only, and 0x007F becomes 0x0040.
      - Serious
      - garc_hitlatch_1 drives the CK of a 16-bit row, and a minimum hit width is stated as an input requirement. A pulse former is not used because its one-shot output has no Liberty function for the logic check.
      - Hit-width bench at ss swept across the minimum, in which each hit at or above it is counted once.
-     - Not built yet. Comes with step 5.
+     - Not built yet. Comes with step 6.
    * - m1
      - A Metal2 stub 0.71 um long has 0.142 um2, under the M2.d area of 0.144 um2.
      - Minor
      - Stubs are at least 0.72 um long.
      - Tiler test of stub length, and signoff drc of the tiled counters.
-     - Not built yet. Comes with step 7.
+     - Built in step 5. The tiler draws every stub and every Metal3 line at least 0.72 um long and refuses a shorter one (tests/test_tiler.py, 0.715 um refused and 0.72 um passed). signoff drc passes on both counters (run 1 of the tiled counters, section 9).
    * - m2
      - The Metal2 tracks of OpenROAD-flow-scripts lie every 0.42 um from the die origin, so a 0.26 um pin meets a router track in one site position of seven.
      - Minor
@@ -100,7 +101,7 @@ covering test that does not exist yet is marked with the step that brings it.
      - Minor
      - The cut is made in the tiler's description, and the counter model is written apart from it.
      - The cut_carry_strength fault, which must fail signoff logic of garc_cnt8_csel.
-     - Not built yet. Comes with step 7.
+     - Built in step 5. The two cut faults edit the tiler's description, from which the layout and the schematic are both built, and the counter models are written apart from it. Each fault fails the logic of its counter (run 1 of the tiled counters, section 9).
    * - m4
      - The checker reads GDS and LEF, so a fault that rebuilds one of them is not seen, and a pin moved far past the limit does not test the limit.
      - Minor
@@ -112,7 +113,7 @@ covering test that does not exist yet is marked with the step that brings it.
      - Minor
      - The tiler writes a CLASS BLOCK LEF for each counter.
      - signoff lef on signoff/counters.toml.
-     - Not built yet. Comes with step 7.
+     - Built in step 5. The tiler writes a CLASS BLOCK LEF of each counter, with Metal3 signal pins and Metal1 rails, and signoff lef passes on both (run 1 of the tiled counters, section 9).
    * - m6
      - A specify delay read from the tt table can lie outside the range of the ss table.
      - Minor
@@ -124,37 +125,37 @@ covering test that does not exist yet is marked with the step that brings it.
      - Minor
      - The PFAL slices are listed in signoff/slices.toml.
      - The slices sign-off run with the PFAL slices in it.
-     - Not built yet. Comes with step 6.
+     - Not built yet. Comes with step 8.
    * - m8
      - Adjacent SI and SO pins leave the Metal3 line ends of the chain 0.19 um apart, under 0.21 um.
      - Minor
      - SI and SO, and CI and CO, are at least two Metal2 tracks apart.
      - signoff drc and abutment of the slices, and signoff drc of the tiled counters for the Metal3 line ends.
-     - The step 1 slice layouts keep the chain pins two tracks apart, and signoff drc and abutment run on the slices in CI. The Metal3 check comes with the counters in step 7.
+     - The step 1 slice layouts keep the chain pins two tracks apart, and signoff drc and abutment run on the slices in CI. signoff drc passes on both tiled counters, whose S and C lines end 1.15 um and 2.59 um apart on their tracks (run 1 of the tiled counters, section 9).
    * - m9
      - Only LU.a was named, while the kit's main deck also holds LU.b for substrate ties.
      - Minor
      - Both rules are named in the kit rule table, and the tiler keeps each device within 19 um of a tie.
      - Tiler test of the tie distance, and signoff drc of the tiled counters.
-     - Both rules are in the kit rule table from step 1. The tiler test comes with step 7. In the routed block of step 4, signoff routed runs LU.a (the kit's maximal deck) and LU.b (its main deck) with no error. Since step 3 every bit is garc_cntbit_1, which holds no tie, so the bits rely on the taps; only the hit latch's stand-in (sg13g2_lgcp_1) still holds ties of its own (case B3).
+     - Both rules are in the kit rule table from step 1. Built in step 5: the tiler refuses a device farther than 19 um from a tie of its well, tested 5 nm past the limit, and signoff drc of the tiled counters runs the maximal deck. In the routed block of step 4, signoff routed runs LU.a (the kit's maximal deck) and LU.b (its main deck) with no error. Since step 3 every bit is garc_cntbit_1, which holds no tie, so the bits rely on the taps; only the hit latch's stand-in (sg13g2_lgcp_1) still holds ties of its own (case B3).
    * - m10
      - Taps inserted by distance alone make the bit pitch irregular under the pixel matrix.
      - Minor
      - One tap pattern is chosen from the drawn widths and repeated in each block.
      - Tiler test that each block repeats the pattern with the same bit positions.
-     - Not built yet. Comes with step 7. The routed block of step 4 is an ordinary OpenROAD block, whose taps follow the flow's checkerboard and whose bits have no fixed pitch.
+     - Built in step 5. The tiler keeps one tap pattern, a garc_endtap_1 after every pair, in each block, and tests/test_tiler.py checks that each bit lies one block pitch (188 sites) from the same bit of the block before. The routed block of step 4 is an ordinary OpenROAD block, whose taps follow the flow's checkerboard and whose bits have no fixed pitch.
    * - m11
      - A shutter edge inside the setup window of the hit latch at a HIT edge was not covered.
      - Minor
      - The hit-latch bench sweeps SHUT edges across HIT rising, and the datasheet states the hazard. C1 tightens this rule.
      - Shutter-edge bench of garc_hitlatch_1.
-     - Not built yet. Comes with step 5.
+     - Not built yet. Comes with step 6.
    * - m12
      - PFAL levels need true and complement inputs, while the bit slice gives Q only.
      - Minor
      - garc_dbit_1 gives Q and QN.
      - signoff lvs and logic of garc_dbit_1.
-     - Not built yet. Comes with step 6.
+     - Not built yet. Comes with step 8.
    * - m13
      - A cell added after the routed block was made would leave the block stale.
      - Minor
@@ -186,42 +187,42 @@ requirement that the part must meet when it is built.
      - Serious
      - For any SHUT edge, CK is a full pulse (at least the minimum clock pulse of garc_cntbit_1 at ss with the row's CK load) or no pulse, and the count after a hit is the old count or the old count plus one. garc_hitlatch_1 holds CK low until its latch has resolved, and the resolving time is added to the minimum hit width.
      - Shutter-edge bench sweeping SHUT through the setup window on garc_hitlatch_1 and on garc_cnt8_csel at 0x7F, at tt and ss. Each result must be 0x7F or 0x80.
-     - Not built yet, listed in signoff/pending. Comes with step 5 and step 7.
+     - Not built yet, listed in signoff/pending. Comes with step 6, where the plan judges the hit latch by its failure window (sections 6 and 7).
    * - C2
-     - The tiler's description ties SI of bits 5, 6 and 7 high. Layout and schematic agree, LVS passes and the logic run from 0xFB passes, but in use 0x0F plus one hit gives 0xFF.
+     - The tiler's description ties SI of bits 5, 6 and 7 high. Layout and schematic agree, LVS passes and the logic run from 0xFB passes, but in use 0x0F plus one hit gives 0xF0 instead of 0x10 (first written here as 0xFF; the counter bench on a fixture read 0xF0, since bits 0 to 3 still clear).
      - Yes, because from 0xFB the carry into block 1 is 1 only at 0xFF, where the upper bits toggle anyway, and the 16-bit run likewise never drives a mux above block 0 with CI = 1 and P = 0.
      - Serious
      - The logic runs of each carry-select counter add a one-hit run from 2^k - 1 for each k from 0 to n - 1 beside the wrap run, so that each carry-strength link and each mux with CI = 1 and P = 0 is simulated. A second fault cuts S inside an upper block and must fail signoff logic.
-     - signoff logic of garc_cnt8_csel and garc_cnt16_csel with the added runs, and the upper-block carry-strength fault.
-     - Not built yet, listed in signoff/pending. Comes with step 7.
+     - signoff logic of garc_cnt8_csel and garc_cnt16_csel (k = 0 to 2 and the wrap), the counter bench (k = 3 to n - 1), and the faults cut_carry_strength_upper and tie_carry_strength.
+     - Built in step 5. signoff logic runs one start per cell, so the runs from 2^k - 1 above k = 2 are carry runs of the counter bench on the extracted rows at tt and ss (case E4). The fault tie_carry_strength, this case in garc_cnt8_csel, passes the logic run and fails the row cnt8_carry_wrong (run 1 of section 9).
    * - C3
      - The eight PFAL levels (seven carry slices and a sum slice), at one phase each of four, take two power-clock periods. A hit in period 0 is captured in period 2, but period 1 computes 0 + 0 from the old Q, and its result overwrites the new count in period 3.
      - Yes, because the plan strobes the registers in each period while the chain spans two periods, so a second wave started from the old Q follows the first.
      - Serious
      - The strobe interval covers the latency from Q through the last level to the strobe plus the period that brings the new Q to the first level, which is three power-clock periods for the 8-bit option. One hit is admitted per interval and Q is held between strobes. The datasheet states the resulting count rate, and the energy comparison uses it.
      - PFAL option bench with hits in consecutive admission windows and at random phases from a fixed seed, at tt and ss, checking each count.
-     - Not built yet, listed in signoff/pending. Reviewed with the PFAL part in step 6, bench with step 10.
+     - Not built yet, listed in signoff/pending. Reviewed with the PFAL part in step 8, bench with step 10.
    * - C4
      - The option relies on the hit latch to hold a hit until the strobe. A hit that falls between two evaluations of the first PFAL level is lost, and a hit that stays high over three evaluations is counted three times.
      - Yes, because garc_hitlatch_1 latches SHUT and not HIT, its CK falls with HIT, and it has no strobe or clear pin.
      - Serious
      - The rising edge of CK is captured in a garc_dbit_1 with D tied high, its output is synchronised to the power clock, and it is cleared through RST_N once the hit is counted. Each hit at or above the minimum hit width is counted once, and any time around the clear in which a hit can be lost is stated as an input requirement.
      - PFAL option bench with hits shorter than one evaluation placed between evaluations and hits high over several evaluations, each counted once, at tt and ss.
-     - Not built yet, listed in signoff/pending. Reviewed with the PFAL part in step 6, bench with step 10.
+     - Not built yet, listed in signoff/pending. Reviewed with the PFAL part in step 8, bench with step 10.
    * - C5
      - 16-bit counter at 0x7FFE. A hit gives 0x7FFF and the carry starts through C(1), C(2) and C(3). A second hit of legal width after C(2) has risen but before C(3) has risen toggles bits 0 to 11 only and leaves 0x7000 instead of 0x8000. A short low time of HIT can also break the minimum low clock pulse of garc_cntbit_1.
      - Yes, because the minimum hit width is the only input requirement on HIT, although the increment logic must settle between two hits.
      - Serious
      - The datasheet states a minimum rise-to-rise spacing and a minimum low time of HIT at ss as input requirements, measured on the full counter. The spacing covers launch, the longest toggle path and T setup, and the low time covers the minimum low clock pulse of garc_cntbit_1 with the row's CK load, each with margin.
      - Hit-spacing bench at ss on garc_cnt16_csel, with the second hit following the step from 0x7FFE to 0x7FFF, and on garc_cnt8_csel from 0x7E to 0x7F, swept across both limits. Each pair at or above them must end at 0x8000 (0x80).
-     - Not built yet, listed in signoff/pending. Comes with step 5 and step 7.
+     - Not built yet, listed in signoff/pending. Comes with step 6.
    * - C6
      - The tiler's description ties RST_N of bit 7 high. LVS passes, and if the ngspice start state has Q7 at 0 the counter bench passes too, but in use the next frame starts from 0x80.
      - Yes, because the logic runs hold RST_N high, the reset test covers garc_cntbit_1 alone, and the counter bench starts from reset without first setting any bit to 1.
      - Minor
      - The counter bench sets each bit to 1, pulses RST_N low with CK idle and requires each Q to be 0, for each tiled counter.
      - Reset step of the counter bench on each tiled counter, at tt and ss.
-     - Not built yet, listed in signoff/pending. Comes with step 7.
+     - Built in step 5. The reset run of the counter bench passes on both counters at tt and ss (run 1 of section 9). tests/test_counter_bench.py ties RST_N of bit 7 of a fixture counter high, and the reset run reads 0x80 and is counted wrong.
 
 3 Cases found while drawing the slices
 ======================================
@@ -338,8 +339,8 @@ garc_cntbit_1 joined it in step 3.
    * - B3
      - The tie-spacing rules LU.a and LU.b pass on the block even with every garc_endtap_1 removed while kit stand-ins with ties of their own fill the rows, so the block does not show that the taps suffice.
      - Minor
-     - None in the block; the tiler's tie-distance test (step 7) judges the taps of the tiled counters. The probe was run again with garc_cntbit_1 in the block: with every garc_endtap_1 emptied in a copy of 6_final.gds, the kit's maximal deck gives no LU.a or LU.b error, because the kit's fill cells (sg13g2_fill_1 and sg13g2_fill_2) and the kit cells left in the block hold ties of their own. Its 28 errors were all M1.d, on the routing stubs left at the emptied tap pins.
-     - signoff routed (LU.a and LU.b), and the tiler test of step 7.
+     - None in the block; the tiler's tie-distance test (step 5) judges the taps of the tiled counters. The probe was run again with garc_cntbit_1 in the block: with every garc_endtap_1 emptied in a copy of 6_final.gds, the kit's maximal deck gives no LU.a or LU.b error, because the kit's fill cells (sg13g2_fill_1 and sg13g2_fill_2) and the kit cells left in the block hold ties of their own. Its 28 errors were all M1.d, on the routing stubs left at the emptied tap pins.
+     - signoff routed (LU.a and LU.b), and the tiler test of step 5.
    * - B4
      - OpenROAD takes a pin's use from its Liberty, so the CK pin of garc_cntbit_1 is a CLOCK pin, which access.tcl passed over as no signal; access.py then found no access point for it.
      - Minor
@@ -484,3 +485,92 @@ is about 1e-3 ps wide with a hit of 1.5 ns (J1). The third proposal is to be
 judged by that width at ss and tt, measured by bisection and stated with the
 minimum hit width as a failure rate for a stated hit rate, besides the 1 ps
 sweep of the step.
+
+8 Findings of the review of the plan change after step 4
+========================================================
+
+The change of plan after step 4 moved the tiled counters ahead of the hit
+latch, locked the row lengths and judges the hit latch by its failure window.
+Its review is recorded in *Design review of the architecture*, section 3, and
+its findings are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+     - Status
+   * - R10
+     - An endtap for every pair with a mux in every block makes the 8-bit row 192.00 um on its bounding box with a 15-site hit latch, over the first ceiling, and the miss shows only once the hit latch is added.
+     - Serious
+     - The last block has no mux. The ceilings take in the 0.48 um of NWell past the row ends (192.0 um and 383.52 um), and the tiler reports each length with the hit latch's 20-site ceiling reserved.
+     - The spec rows cnt8_length and cnt16_length of signoff/counters.toml, and the tiler's length report.
+     - Built in step 5. The rows are 180.96 um and 361.44 um on their bounding boxes, and 190.56 um and 371.04 um with 20 sites reserved (section 9, run 1). tests/test_tiler.py holds the site counts as sums of the slice widths.
+   * - R11
+     - With no resolving allowance in the minimum hit width the window is the aperture alone, and tau drops out of the comparison with the reference.
+     - Serious
+     - The resolving time t_r is defined from the hit width, the HIT to CK delays and the bit slice's minimum CK pulse, and the minimum hit width gives t_r = 10 tau at ss.
+     - The shutter bench's window and tau rows, and a second simulation at the fitted point.
+     - Not built yet. Comes with step 6.
+   * - R12
+     - Bisections on the full row take about 88 core-minutes.
+     - Serious
+     - Bisections run on a lumped load equal to the row's extracted CK load, with one full-row run at each fitted point, and the reference at ss only.
+     - Stage time printed by CI.
+     - Not built yet. Comes with step 6.
+
+9 Cases found while tiling the counters
+=======================================
+
+The cases below were met while the tiler and the tiled counters were built.
+Each changed the tiler or its checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - E1
+     - garc_csprop_1 has SO on Metal2 track 0 and SI on track 3. Placed as drawn, the line of S(i) into a bit ends at its SI while the line of S(i + 1) starts at its SO, 1.44 um to the left, so the two overlap on one Metal3 track and S would need two tracks.
+     - Serious
+     - The tiler places garc_csprop_1 mirrored, with SI on track 4 and SO on track 7 of the slice, so that S(i) ends 1.15 um before S(i + 1) begins. The slice's LEF allows the mirror (SYMMETRY X Y).
+     - tests/test_tiler.py (the S and C chains keep one Metal3 track in the built layout of garc_cnt16_csel) and signoff drc of both counters.
+   * - E2
+     - The pins of garc_cntbit_1 and garc_csmux_1 have their only access point at y = 1.68 um, and SI, Q and C of garc_csprop_1 at 2.10 um. A stub to a track 0.42 um away is 0.71 um long between the via ends, under M2.d (m1), and only five tracks lie far enough from both rows for seven nets.
+     - Minor
+     - Stubs and Metal3 lines are drawn at least 0.72 um long, grown evenly past their vias. A stub's Via1 never lies on its own track's row, so no Via1 sits under a Via2.
+     - tests/test_tiler.py (every stub of both rows at least 0.72 um, the shortest exactly that) and signoff drc.
+   * - E3
+     - A cut of S in the description leaves SI of the next bit with no driver. Its level in ngspice would rest on the operating point alone, so the cut could pass or fail by chance.
+     - Minor
+     - Each cut fault ties the cut SI to the block's tie-low L, which makes the fault's effect definite. The tiler refuses an input on no net and a net with no driver that is no port. The opposite fault, SI tied high, is the case of C2 and is not caught by the logic runs from 0xFB and 0xFFFB.
+     - The faults cut_carry_strength and cut_carry_strength_upper, and the tiler's refusal tests.
+   * - E4
+     - signoff logic takes one start state for each cell, so the runs from 2^k - 1 for every k that C2 asks for cannot all be logic runs of one counter, and a 16-bit count from 0xFFFB reaches 0x7FFF only after 32,772 hits.
+     - Serious
+     - The logic runs count nine hits from 0xFB and 0xFFFB, which takes in the carries from 0, 1 and 3 (k = 0 to 2). The counter bench presets 2^k - 1 on the extracted netlist for k = 3 to n - 1 and gives one hit.
+     - The logic runs, and the counter bench of C2 and C6.
+   * - E5
+     - signoff takes the Verilog model's initial value as the state at power-up, so a counter model that powers up unknown cannot be compared with a preset row.
+     - Minor
+     - Each counter model has a parameter INIT, the power-up count of the model, set to the preset of the logic runs. The datasheet states that a real row powers up at any count.
+     - signoff logic of both counters.
+
+Run 1 of the tiled counters is `signoff run signoff/counters.toml` on the
+commit that added them, on 8 cores. It ended in SIGNOFF PASS after 5 min 35 s
+and 20.5 core-minutes: drc, lvs, pex, lef, original and the rebuilt views of
+both counters, their lengths (180.96 um and 361.44 um), logic at tt and ss
+(nine hits from 0xFB and 0xFFFB), the counter bench at tt and ss (carry runs
+for k = 3 to 7 and 3 to 15, and the clear from all ones, every run right),
+and the faults cut_carry_strength and cut_carry_strength_upper (caught by
+logic) and tie_carry_strength (caught by the row cnt8_carry_wrong, with 3 of
+5 carry runs wrong at each corner).
+

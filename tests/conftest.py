@@ -17,6 +17,10 @@ if str(ROOT) not in sys.path:
 from garc.char import spice  # noqa: E402
 
 
+def pytest_configure(config):
+    config.addinivalue_line("markers", "ngspice: runs ngspice on the kit's models (select with -m ngspice)")
+
+
 @pytest.fixture
 def endtap(tmp_path):
     """GDS path and Verilog path of a fresh garc_endtap_1 build."""

@@ -4,11 +4,12 @@
 
 import dataclasses
 import pathlib
-import re
 
 import klayout.db as db
 
 from garc import lef, tech
+from garc.char import CharError
+from garc.char import cell as schematics
 
 
 class TilerError(Exception):
@@ -36,19 +37,6 @@ class SliceView:
 # Readers
 # ----------------------------------------------------------------------------
 
-def subckt_ports(path, cell):
-    """Port order of .subckt cell in a SPICE file, continuation lines joined."""
-    try:
-        text = pathlib.Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise TilerError(f"cannot read the schematic {path}: {error}") from None
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
-    if not match:
-        raise TilerError(f"{path} has no .subckt {cell}")
-    return [word for word in match.group(1).split() if "=" not in word]
-
-
 def _region(layout, cell, name):
     index = layout.find_layer(*tech.LAYERS[name])
     return db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
@@ -64,6 +52,10 @@ def read(cell, gds, verilog, schematic):
         box, directions, pins, _ = lef.abstract(gds, cell, verilog)
     except lef.LefError as error:
         raise TilerError(str(error)) from None
+    try:
+        ports = schematics.subckt_ports(schematic, cell)
+    except CharError as error:
+        raise TilerError(str(error)) from None
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.cell(cell)
@@ -78,7 +70,7 @@ def read(cell, gds, verilog, schematic):
     view = SliceView(
         name=cell,
         width=box.width(),
-        ports=subckt_ports(schematic, cell),
+        ports=ports,
         directions={name: direction for name, direction in directions.items()},
         pins={name: _boxes(region) for name, region in pins.items() if name not in lef.SUPPLIES},
         devices=split(activ.interacting(poly)),

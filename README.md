@@ -15,10 +15,11 @@ OpenROAD beside the kit's own cells.
 
 Two commands set up and check the library on a fresh machine with the tools
 of section 8 on the PATH. The first builds the Python environment, the
-layouts, the extracted netlists, the Liberty files, the Verilog models and
-the routed block. The second runs the unit tests, the second-simulation
-checks of section 5, the comparison with the kit cells, the checks of the
-routed block and every sign-off run.
+layouts, the extracted netlists, the Liberty files, the Verilog models, the
+tiled counters and the routed block. The second runs the unit tests, the
+second-simulation checks of section 5, the comparison with the kit cells, the
+checks of the routed block and both sign-off runs, `signoff/slices.toml` for
+the slices and `signoff/counters.toml` for the tiled counters.
 
 ```
 make
@@ -48,9 +49,9 @@ garc_hitlatch_1 has its behavioural model and its `char.toml` in
 `cells/garc_hitlatch_1/`. Its first circuit was worked through with ngspice
 cases at ss and tt and failed (cases H1 to H7 of `doc/design_review.rst`), and
 so did a second one (cases J1 to J7). It has no schematic, layout or Liberty
-yet. The PFAL slices, the register garc_dbit_1
-and the tiled counters are not built yet. Each of these has a row in
-`signoff/pending`.
+yet. The PFAL slices and the register garc_dbit_1 are not built yet. Each
+of these has a row in `signoff/pending`. The tiled counters built from the
+slices are described in section 6.
 
 ## 3 Physical conventions
 
@@ -96,6 +97,10 @@ one just rebuilt.
 | output functions | Liberty function of each output, read by the characteriser | `cells/NAME/char.toml` |
 | kit rules | layer numbers and rule values with the kit's rule names | `tech/sg13g2.toml` |
 | PCells | transistors, contacts, Via1, NWell and substrate ties | `garc/pcells/` |
+| counter description | `python3 -m garc.tiler describe`, from the track table and the drawn slices | `counters/NAME.toml` |
+| counter layout | `python3 -m garc.tiler build`, from the description | `build/counters/NAME.gds` |
+| counter LEF and schematic | `python3 -m garc.tiler build`, from the description | `counters/NAME.lef`, `counters/NAME.spice` |
+| counter model | hand-written behavioural Verilog | `counters/NAME.v` |
 
 The bit slice is too dense for the style of the other slices, whose generators
 write out the coordinates of each wire. It is routed on a grid instead. Its
@@ -299,6 +304,204 @@ value twice too long, or the value of the other T edge, fails.
 The comparison with the kit cells that each slice replaces is kept in
 `doc/comparison.rst` and printed by `make check`. `make report-commit`
 renews it after `make lib-commit`.
+
+## 6 Tiled counters
+
+The tiled counters are blocks of one row of abutting slices, built by the
+library's tiler (`garc/tiler/`). Each bit is a pair of garc_cntbit_1 and
+garc_csprop_1, four bits form a block, and a garc_csmux_1 ends every block
+but the last, because the carry out of the last block drives nothing in a
+counter that wraps. The carry-strength chain S and the block carry chain C
+each run on one Metal3 track along the whole row. The counters built so far
+are listed below.
+
+| Counter | Bits | Blocks | Muxes | garc_endtap_1 | Length | Bounding box | Ceiling |
+|---|---|---|---|---|---|---|---|
+| garc_cnt8_csel | 8 | 2 | 1 | 10 | 376 sites, 180.48 um | 180.96 um | 192.0 um |
+| garc_cnt16_csel | 16 | 4 | 3 | 18 | 752 sites, 360.96 um | 361.44 um | 383.52 um |
+
+The ports of a counter are given below. Until garc_hitlatch_1 is in the cell
+list of `signoff/slices.toml`, CK is a port of the counter. Once it is
+listed, the tiler places the hit latch at the row start, after the first
+garc_endtap_1, with HIT and SHUT as ports on Metal3 tracks 3 and 5 over it,
+and the rest of the row moves right by its width.
+
+| Port | Direction | Pin | Function |
+|---|---|---|---|
+| CK | input | Metal3 track 2, over every bit | count clock, counted on its rising edge |
+| RST_N | input | Metal3 track 1, over every bit | clears every bit while low |
+| Q[i] | output | Metal3 track 3, between bit i and its propagate slice | count |
+| VDD, VSS | supply | Metal1 rails | |
+
+### 6.1 Row
+
+The row of garc_cnt8_csel is given below from left to right. The
+propagate slices are placed mirrored, so that SI faces the bit before and SO
+the bit after, which keeps S on one track. garc_cnt16_csel repeats the block
+of bits 4 to 7 twice more, each block after a mux.
+
+| Site | x (um) | Slices |
+|---|---|---|
+| 0 | 0.00 | garc_endtap_1 (row end, drives C of block 0) |
+| 4 | 1.92 | garc_endtap_1 (block 0, drives S into bit 0 and G of the mux) |
+| 8, 53, 98, 143 | 3.84, 25.44, 47.04, 68.64 | garc_cntbit_1 of bits 0 to 3, each followed by garc_csprop_1 and, but the last, garc_endtap_1 |
+| 184 | 88.32 | garc_csmux_1 of block 0 |
+| 192 | 92.16 | garc_endtap_1 (block 1) |
+| 196, 241, 286, 331 | 94.08, 115.68, 137.28, 158.88 | garc_cntbit_1 of bits 4 to 7, with their garc_csprop_1 and garc_endtap_1 |
+| 372 | 178.56 | garc_endtap_1 (row end) |
+
+The bit pitch is 45 sites (21.60 um) inside a block and the block pitch is
+188 sites (90.24 um), so every bit column keeps its place under the pixel
+matrix. The tiler takes the tap pattern from the drawn slices: of the eight
+ways to place garc_endtap_1 between the four pairs of a block it keeps those
+that leave every device within 19 um of a tie of its well, and takes the one
+with the fewest taps. With two pairs between taps a device of garc_csprop_1
+lies 19.62 um from its nearest tie, so a tap follows every pair, and the
+farthest device then lies 11.74 um from a tie.
+
+The length and the area per bit are given below, as built and with the hit
+latch's ceiling of 20 sites reserved at the row start. The kit-cell counter
+of the same function takes 90.5 um2 per bit.
+
+| Counter | Length per bit | Area per bit | Share of garc_endtap_1 | With the hit latch reserved |
+|---|---|---|---|---|
+| garc_cnt8_csel | 22.56 um | 85.28 um2 | 10.6 % | 396 sites, 190.08 um (190.56 um bounding box), 89.81 um2 per bit |
+| garc_cnt16_csel | 22.56 um | 85.28 um2 | 9.6 % | 772 sites, 370.56 um (371.04 um bounding box), 87.55 um2 per bit |
+
+### 6.2 Tracks
+
+Each row net is a Metal3 line 0.2 um wide on the track of its class, with
+one Metal2 stub on the Metal2 track of each pin it joins. The track table
+(`garc/tiler/tracks.toml`) is given below.
+
+| Track | y (um) | Nets |
+|---|---|---|
+| 1 | 0.42 | RST_N |
+| 2 | 0.84 | CK |
+| 3 | 1.26 | Q[i], between a bit and its propagate slice; HIT over the hit latch |
+| 4 | 1.68 | none |
+| 5 | 2.10 | T(i), between a propagate slice and its bit; SHUT over the hit latch |
+| 6 | 2.52 | L of each block, from its first garc_endtap_1 to G of its mux |
+| 7 | 2.94 | C, the block carry chain |
+| 8 | 3.36 | S, the carry-strength chain, with P of each block into its mux |
+
+A stub has a Via1 at the access point of the pin nearest to its net's
+track, never on the track's own row, and a Via2 on the track. The pins of
+garc_cntbit_1 and garc_csmux_1 have their only access point at y = 1.68 um,
+so stubs to the tracks next to it would be 0.71 um long between the via
+ends. Every stub and every Metal3 line is therefore drawn at least 0.72 um
+long (M2.d and M3.d). Metal4 stays free for column buses over the counters.
+
+### 6.3 Building
+
+The description of each counter (`counters/NAME.toml`) lists its slices in
+row order with their sites and its row nets with their track classes and
+pins. `make describe` writes it from the track table and the drawn slices,
+and it is committed. `make` builds from it the layout
+(`build/counters/NAME.gds`), the CLASS BLOCK LEF and the schematic of slice
+instances, and `make counters-commit` copies the last two into `counters/`.
+The tiler refuses a description that leaves a device more than 19 um from a
+tie, a net whose class has no track, a pin on two nets, an input on no net,
+a net with two drivers, slices that do not abut, and Metal2 stubs or Metal3
+lines that are shorter than 0.72 um or closer than the Metal2 and Metal3
+spacing on one track. `make picture` draws the built row of garc_cnt8_csel
+in four pieces into `build/counters/garc_cnt8_csel.png`, with the slice
+outlines, Metal1, the stubs and the Metal3 lines.
+
+The behavioural model of each counter (`counters/NAME.v`) is written apart
+from the tiler and is not generated from a description, so that a fault in
+a description shows in simulation. On CK rising with RST_N high the count
+grows by one and wraps, and RST_N low clears it. Its parameter INIT gives
+the power-up count of the model (0xFB and 0xFFFB, the preset of the logic
+runs). A real row powers up at any count and is cleared by RST_N.
+
+### 6.4 Sign-off
+
+`signoff run signoff/counters.toml` judges both counters as blocks: drc,
+lvs, pex, lef, original, the committed LEF and schematic against the rebuilt
+ones, the locked row lengths, logic at tt and ss, the counter bench and the
+faults. The logic runs simulate the extracted rows with RST_N held high.
+Each starts from the count just below the wrap (0xFB and 0xFFFB), with the
+slave latch of every bit preset, and counts nine hits on to 0x04 and 0x0004,
+through the wrap, every block carry and every mux, and through the carries
+from 0, 1 and 3.
+
+The counter bench (`benches/counter.py`) takes the carries that the logic
+runs do not start. On the extracted netlist of a counter at each corner, it
+presets 2^k - 1 for k = 3 to n - 1, checks the preset, gives one hit and
+checks that the count is 2^k, so that every carry-strength link and every
+mux with CI = 1 and P = 0 is simulated. A last run presets all ones, holds
+CK low and pulses RST_N low, and every Q must end at 0. Each run is one
+ngspice process with one thread in its own folder, and the runs are spread
+over one worker per core. The timing of a run is given below, with straight
+edges of 0.1 ns. The carry path from CK to the last T of the 16-bit row
+takes 1.8 ns at ss. The transient starts from the preset with no operating
+point, which gave the same levels as a run from ngspice's operating point in
+about 70 % of its time.
+
+| Time | Event |
+|---|---|
+| 0 to 4 ns | the preset settles with CK low and RST_N high |
+| 4 ns | Q is read against the preset, and CK rises or RST_N falls |
+| 4.1 ns to 7.1 ns | CK is high or RST_N is low |
+| 9.2 ns | Q is read against the expected count |
+
+A Q is read as 0 within 10 % of VDD of VSS and as 1 within 10 % of VDD of
+VDD, and any other level makes the run wrong. The bench prints the figures
+below and writes `counter.csv` into its run folder, with each run's preset,
+expected and read counts, its CPU time and every Q voltage. It exits with 1
+and prints no figure when ngspice exits with an error, prints an error, a
+warning or a failed measure, or leaves out or garbles a read, and it refuses
+a netlist that lacks the counter, its port order or a preset net.
+
+| Figure | Spec row | Limit |
+|---|---|---|
+| `carry_runs` | cnt8_carry_runs, cnt16_carry_runs | at least 5 and 13 |
+| `carry_wrong` | cnt8_carry_wrong, cnt16_carry_wrong | 0 |
+| `reset_runs` | cnt8_reset_runs, cnt16_reset_runs | at least 1 |
+| `reset_wrong` | cnt8_reset_wrong, cnt16_reset_wrong | 0 |
+
+Outside signoff, `--netlist`, `--corner`, `--process`, `--vdd`, `--temp` and
+`--out` stand in for signoff's variables, `--runs` chooses carry, reset or both, and
+`--k` the carry lengths (`3-15`, or 16 for the wrap of a 16-bit counter).
+The tests of the bench (`tests/test_counter_bench.py`) also run it on a flat
+fixture counter that `tests/cases/counter_bench/fixture.py` writes from the
+extracted slices, whose options `--si-high BIT` and `--rst-high BIT` tie SI
+of a propagate slice or RST_N of a bit slice high, the faults of cases C2
+and C6. With SI of bit 5 tied high, 0x0F plus one hit reads 0x30 on the
+fixture, and with RST_N of bit 7 tied high the reset leaves 0x80.
+
+Three faults edit a description, so that the layout and the schematic agree
+and lvs passes, and each must fail the check given.
+
+| Fault | Change | Must fail |
+|---|---|---|
+| cut_carry_strength | S cut between bit 1 and bit 2 of block 0 of garc_cnt8_csel, SI of bit 2 tied to L | logic of garc_cnt8_csel: 0xFB counts to 0xF8 |
+| cut_carry_strength_upper | S cut between bit 9 and bit 10 of block 2 of garc_cnt16_csel, SI of bit 10 tied to L | logic of garc_cnt16_csel: 0xFFFF counts to 0xFC00 |
+| tie_carry_strength | SI of bits 5, 6 and 7 of garc_cnt8_csel tied to H, the case C2 of the review table | the row cnt8_carry_wrong: 0x0F counts to 0xF0, which the logic run does not reach |
+
+The sign-off of the counters passed on 8 cores in 5 min 35 s of wall time
+and 20.5 core-minutes, in the run of `signoff run signoff/counters.toml` on
+the commit that added this section. Its ngspice runs are given below. The
+logic runs are one run for each counter and corner, timed again in ngspice
+runs of their own on the decks that this sign-off run wrote, four at a time. The bench runs are
+as the bench printed them in the sign-off run, where the four benches ran at
+once.
+
+| Runs | Counter | Corner | ngspice runs | CPU time |
+|---|---|---|---|---|
+| logic | garc_cnt8_csel | tt | 1 | 64 s |
+| logic | garc_cnt8_csel | ss | 1 | 63 s |
+| logic | garc_cnt16_csel | tt | 1 | 136 s |
+| logic | garc_cnt16_csel | ss | 1 | 128 s |
+| counter bench | garc_cnt8_csel | tt | 6 | 30.6 s, 5.2 s the longest |
+| counter bench | garc_cnt8_csel | ss | 6 | 29.1 s, 5.1 s the longest |
+| counter bench | garc_cnt16_csel | tt | 14 | 145.6 s, 11.0 s the longest |
+| counter bench | garc_cnt16_csel | ss | 14 | 140.1 s, 10.2 s the longest |
+
+The logic runs of the faults run again on the patched counter alone, and the
+fault tie_carry_strength runs the 8-bit bench at both corners. The faults
+took 145 s of the run.
 
 ## 7 Routed block and use in OpenROAD-flow-scripts
 
