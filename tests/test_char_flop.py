@@ -79,7 +79,7 @@ def edge_values(run, state, point, k_changes=None):
     values = {}
     for k in range(run.edges):
         after = run.states[state][k + 1]
-        rising = after[0][model.inputs.index(run.pin)] == 1
+        rising = after[0][model.inputs.index(run.moves[k])] == 1
         values[f"e{k}"] = -2e-14 / VDD
         values[f"c{k}"] = (-1 if rising else 1) * 0.003e-12 * VDD
         values[f"l{k}_q"] = model.shown(after)["Q"] * VDD

@@ -2,6 +2,7 @@
 # flop.py : edge, leakage and constraint runs of a flip-flop slice
 # ============================================================================
 
+import collections
 import itertools
 import pathlib
 
@@ -25,23 +26,37 @@ class EdgeRun:
     """Edges of one pin from given start states at given grid points, in one ngspice process.
 
     cases is a list of (start state, [(slew index, load index)]). Every point starts from its state and turns
-    the pin over a number of times, each edge followed by the time that the outputs need to settle."""
+    the pin over a number of times, each edge followed by the time that the outputs need to settle. moves, when
+    given, names the pin of each edge, so that other inputs can be set between two edges of the pin. Their
+    edges take windows of the same length, and no figure is taken from them."""
 
     kind = "edges"
 
-    def __init__(self, cell, corner, name, pin, edges, cases, options=stimulus.OPTIONS):
+    def __init__(self, cell, corner, name, pin, edges, cases, options=stimulus.OPTIONS, moves=None):
         self.cell, self.corner, self.name, self.pin, self.edges = cell, corner, name, pin, edges
+        self.moves = list(moves) if moves is not None else [pin] * edges
+        if len(self.moves) != edges or pin not in self.moves:
+            raise CharError(f"{cell.name} {name}: moves {self.moves} are not {edges} edges that include {pin}")
         self.options = options
         self.model = machine.Machine(cell)
         self.cases = [(state, list(points)) for state, points in cases]
         self.states = {state: self.walk(state) for state, _ in self.cases}
+        for state, _ in self.cases:
+            for k, out, _ in self.switching(state):
+                if self.moves[k] != pin:
+                    raise CharError(f"{cell.name} {name}: edge {k} of {self.moves[k]} from {self.model.name(state)} "
+                                    f"switches {out}, and only edges of {pin} may")
 
     def walk(self, state):
         """The state before each edge and after the last."""
         found = [state]
-        for _ in range(self.edges):
-            found.append(self.model.move(found[-1], self.pin))
+        for pin in self.moves:
+            found.append(self.model.move(found[-1], pin))
         return found
+
+    def rising(self, state, k):
+        """Whether edge k from a start state rises."""
+        return pin_level(self.model, self.states[state][k + 1], self.moves[k]) == 1
 
     def windows(self, point):
         """Start of each edge's window and the end of the last, in ns.
@@ -68,26 +83,27 @@ class EdgeRun:
 
     def point_lines(self, key, state, point):
         """Control lines of one grid point from a state whose circuit is loaded."""
-        cell, vdd, pin = self.cell, self.corner.vdd, self.pin.lower()
+        cell, vdd, states = self.cell, self.corner.vdd, self.states[state]
         slew, load = SLEWS[point[0]], LOADS[point[1]]
         starts = self.windows(point)
-        level = state[0][self.model.inputs.index(self.pin)]
-        points = [(0.0, level * vdd)]
-        for k in range(self.edges):
-            before = (level + k) % 2
-            points += stimulus.edge(starts[k] + ramp(slew) / 2, slew, before * vdd, (1 - before) * vdd)
-        lines = [f"alter @v{pin}[pwl] = [ {stimulus.pwl(points)} ]"]
+        lines = []
+        for pin in dict.fromkeys(self.moves):
+            points = [(0.0, pin_level(self.model, state, pin) * vdd)]
+            for k in [k for k, moved in enumerate(self.moves) if moved == pin]:
+                before = pin_level(self.model, states[k], pin)
+                points += stimulus.edge(starts[k] + ramp(slew) / 2, slew, before * vdd, (1 - before) * vdd)
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {stimulus.pwl(points)} ]")
         lines += [f"alter c{out.lower()} = {load}p" for out in cell.outputs]
         lines.append(f"tran {TIME_STEP:g}n {seconds(starts[-1] + 2 * TIME_STEP)} 0 {TIME_STEP:g}n")
 
         half, low, high = DELAY_AT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
-        for k in range(self.edges):
+        for k, pin in enumerate(self.moves):
             window = f"from={seconds(starts[k])} to={seconds(starts[k + 1])}"
-            lines += [f"meas tran e{k} integ i(vvdd) {window}", f"meas tran c{k} integ i(v{pin}) {window}"]
+            lines += [f"meas tran e{k} integ i(vvdd) {window}", f"meas tran c{k} integ i(v{pin.lower()}) {window}"]
             lines += [f"meas tran l{k}_{out.lower()} find v({out.lower()}) at={seconds(starts[k + 1])}"
                       for out in cell.outputs]
         for k, out, after in self.switching(state):
-            into = "rise" if (level + k) % 2 == 0 else "fall"
+            pin, into = self.moves[k].lower(), "rise" if self.rising(state, k) else "fall"
             sense = "rise" if after else "fall"
             first, second = (low, high) if after else (high, low)
             since = f"td={seconds(starts[k])}"
@@ -230,13 +246,9 @@ def plan(cell, corner):
     clock, reachable = model.clock, sorted(model.reachable())
     runs = [LeakRun(cell, corner)]
 
-    # Clock to output
-    toggles = [state for state in reachable if pin_level(model, state, clock) == 0
-               and all(level == 0 for level in model.shown(state).values())
-               and model.shown(model.moves(state, [clock, clock])) != model.shown(state)]
-    if not toggles:
-        raise CharError(f"{cell.name}: no state from which {clock} switches the outputs")
-    runs.append(EdgeRun(cell, corner, f"{clock}-edges", clock, 3, [(toggles[0], GRID)], stimulus.ACCURATE))
+    # Clock to output, both ways in one transient
+    start, moves = clock_moves(model, reachable)
+    runs.append(EdgeRun(cell, corner, f"{clock}-edges", clock, len(moves), [(start, GRID)], stimulus.ACCURATE, moves))
 
     # Clear to output, each side state
     for pin in [pin for pin in model.inputs if pin in function.names(model.clear)]:
@@ -247,6 +259,58 @@ def plan(cell, corner):
                                     stimulus.ACCURATE))
 
     return runs + pulses_and_constraints(cell, corner, model, reachable)
+
+
+def clock_moves(model, reachable):
+    """(start state, pin of each edge) of the clock run: the clock rises, falls and rises again, turning the
+    stored level over and back, so that every output switches both ways.
+
+    Between the fall and the second rise the other inputs move one at a time, the fewest moves after which
+    next_state differs from the stored level, with the clear released throughout. The run with the fewest
+    edges is taken, then the one with the fewest outputs high at the start, then the one that stores 0."""
+    clock, found = model.clock, []
+    for state in reachable:
+        if pin_level(model, state, clock) == 0 and turns(model, state):
+            after = model.moves(state, [clock, clock])
+            setting = settings(model, after)
+            if setting is not None:
+                moves = [clock, clock] + setting + [clock]
+                found.append((len(moves), sum(model.shown(state).values()), state[1], state, moves))
+    if not found:
+        raise CharError(f"{model.cell.name}: no input levels before two rises of {model.clock} make next_state "
+                        f"{model.flop.next_state!r} turn the stored level over and back, so {model.clock} cannot "
+                        f"switch {', '.join(model.cell.outputs)} both ways")
+    *_, start, moves = min(found)
+
+    walked = [model.moves(start, moves[:k]) for k in range(len(moves) + 1)]
+    for out in model.cell.outputs:
+        levels = {model.shown(state)[out] for state in walked}
+        if levels != {0, 1}:
+            raise CharError(f"{model.cell.name}: {out} does not follow the stored level, so {clock} cannot "
+                            f"switch it both ways")
+    return start, moves
+
+
+def turns(model, state):
+    """Whether a rise of the clock from this state changes the stored level."""
+    return model.move(state, model.clock)[1] != state[1]
+
+
+def settings(model, state):
+    """Fewest moves of inputs other than the clock, the clear released after each, after which a rise of the
+    clock turns the stored level over, or None."""
+    paths = {state: []}
+    queue = collections.deque([state])
+    while queue:
+        here = queue.popleft()
+        if turns(model, here):
+            return paths[here]
+        for pin in [pin for pin in model.inputs if pin != model.clock]:
+            after = model.move(here, pin)
+            if after not in paths and not model.cleared(after[0]):
+                paths[after] = paths[here] + [pin]
+                queue.append(after)
+    return None
 
 
 def pulses_and_constraints(cell, corner, model, reachable):
@@ -325,7 +389,7 @@ def input_figures(results, leakage):
     for run in [run for run in results if run.kind == "edges"]:
         model = run.model
         for (state, point), values in results[run].items():
-            for k in range(run.edges):
+            for k in [k for k, pin in enumerate(run.moves) if pin == run.pin]:
                 if point == CAP_POINT:
                     farads, rising = pin_capacitance(run, state, values, k)
                     charges.setdefault(run.pin, ([], []))[0 if rising else 1].append(farads)

@@ -164,7 +164,7 @@ below.
 
 | Run | Content |
 |---|---|
-| `CK-edges` | CK rises, falls and rises again from Q low with T high, at every grid point |
+| `CK-edges` | CK rises, falls and rises again from Q low with T high, at every grid point, so Q rises on the first rise and falls on the second with no other input moved |
 | `RST_N-clear-*` | RST_N falls from Q high at every grid point, one run for each state of CK and T |
 | `CK-pulses`, `T-pulses`, `RST_N-pulses` | the pin rises and falls at every slew and the least load, from every state in which it is low |
 | `leakage` | the operating point of every reachable state |
@@ -175,6 +175,41 @@ core-minutes at tt and 1.71 at ss, on 8 workers with the other three slices
 (70 runs in all, 6.30 core-minutes, 0.82 minutes wall time). The leakage run
 starts two ngspice processes, one that walks to the states and one that finds
 their operating points.
+
+The clock run is planned from `next_state` and the stored level, so that
+every output rises on one clock edge and falls on a later one in the same
+transient. It starts with the clock low in a state where `next_state` differs
+from the stored level, and the clock rises, falls and rises again. Between
+the fall and the second rise the other inputs move one at a time, with the
+fewest moves after which `next_state` differs from the new stored level and
+the clear released after each move. Each such move is a ramp at the slew of
+the grid point in a window of the same length as a clock edge. The outputs
+must stand through it, and no figure is taken from it. Of the runs that
+qualify, the one with the fewest edges is taken, then the one with the
+fewest outputs high at the start, then the one that stores 0. A cell is
+refused with an error when no input levels give both edges, as with a
+`next_state` of IQ or a constant, or when an output does not follow the
+stored level. The clock runs of three forms are given below.
+
+| Form | `next_state` | Start | Edges of `CK-edges` |
+|---|---|---|---|
+| garc_cntbit_1 | IQ ^ T | CK low, T high, Q low | CK rises, CK falls, CK rises |
+| D flip-flop | D | CK low, D high, Q low | CK rises, CK falls, D falls, CK rises |
+| D flip-flop with enable | D & EN \| IQ & !EN | CK low, D and EN high, Q low | CK rises, CK falls, D falls, CK rises |
+
+A test D flip-flop with an active-low clear (garc_testdff_1) is kept in
+`tests/cases/dff/` with its `char.toml`, behavioural model, a LEF that gives
+its size, and a schematic of clocked-inverter master and slave latches whose
+feedback gates are clocked NANDs with RST_N. The command below characterises
+it on its schematic. It took 18 runs at each corner (9.30 core-minutes, 1.62
+minutes wall time on 6 workers that shared the machine with other jobs), and
+its CK to Q arc carries cell_rise, rise_transition, cell_fall and
+fall_transition at both corners.
+
+```
+build/venv/bin/python -m garc.char --root tests/cases/dff --netlists tests/cases/dff/cells/garc_testdff_1 \
+    --lef tests/cases/dff/lef --out build/dff/lib --runs build/dff/char garc_testdff_1
+```
 
 A clock-gating slice states its latch in the `[icg]` table of its
 `char.toml`, in the form of Liberty's integrated clock-gating cell. The
