@@ -18,10 +18,15 @@ BLOCK     := build/block
 COUNTERS  := garc_cnt8_csel garc_cnt16_csel
 TILER     := $(wildcard garc/tiler/*.py) garc/tiler/tracks.toml
 ROWS      := $(foreach counter,$(COUNTERS),build/counters/$(counter).gds build/counters/$(counter).lef build/counters/$(counter).spice)
+KIT       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KITCELLS  := sg13g2_lgcp_1 sg13g2_dfrbpq_1
+KITFILES  := $(KIT)/spice/sg13g2_stdcell.spice $(KIT)/lef/sg13g2_stdcell.lef $(KIT)/verilog/sg13g2_stdcell.v
+KITLIBS   := $(CORNERS:%=build/kitcells/lib/%.lib)
 
 STAGE    = @start=$$(date +%s); trap 'echo "stage $@: $$(( $$(date +%s) - start )) s"' EXIT;
 
-.PHONY: all views lib block counters describe picture check test signoff signoff-counters crosscheck report access blocksim pending \
+.PHONY: all views lib block counters describe picture check test signoff signoff-counters kitcells crosscheck report access \
+        blocksim pending \
         lef-commit lib-commit verilog-commit report-commit counters-commit clean
 .SECONDEXPANSION:
 
@@ -117,10 +122,24 @@ counters-commit: counters
 	cp $(COUNTERS:%=build/counters/%.lef) $(COUNTERS:%=build/counters/%.spice) counters/
 
 # ----------------------------------------------------------------------------
+# Kit cells
+# ----------------------------------------------------------------------------
+# Two kit cells are characterised from the kit's own netlist, LEF and Verilog
+# as they are under PDK_ROOT, to judge the flip-flop and clock-gate runs on
+# cells that garc did not draw. Their Liberty stays in build/kitcells.
+
+$(KITLIBS) &: $(KITCELLS:%=kitcells/cells/%/char.toml) $(KITFILES) $(CHARACTER) $(VENV)/ready
+	$(STAGE) $(PYTHON) -m garc.char --root kitcells --netlists $(word 1,$(KITFILES)) --lef $(word 2,$(KITFILES)) \
+	    --verilog $(word 3,$(KITFILES)) --out build/kitcells/lib --runs build/kitcells/char $(KITCELLS)
+
+kitcells: $(KITLIBS)
+	$(STAGE) signoff run signoff/kitcells.toml
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
-check: test crosscheck report access blocksim signoff signoff-counters
+check: test crosscheck report access blocksim signoff signoff-counters kitcells
 
 test: $(VENV)/ready
 	$(STAGE) $(PYTHON) -m pytest -q tests

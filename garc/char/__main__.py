@@ -32,10 +32,27 @@ def cell_data(described, results):
     return (kind(described) or tables).cell_data(described, results)
 
 
-def characterise(names, corners, netlists, lefs, out, runs_dir, jobs, root=tech.ROOT):
+def source(path, name, suffix):
+    """The file of one cell: the path itself when it is one file that holds every cell, as a kit's library
+    netlist or LEF does, else NAME.suffix in the folder of that path."""
+    path = pathlib.Path(path)
+    return path if path.is_file() else path / f"{name}{suffix}"
+
+
+def command_line(names, netlists, lefs, out, root=tech.ROOT, verilog=None):
+    """The command that the Liberty header names, with the sources that are not the project's own."""
+    options = f"--out {out}"
+    if pathlib.Path(root).resolve() != tech.ROOT.resolve() or verilog:
+        options += f" --netlists {netlists} --root {root}"
+    if verilog:
+        options += f" --verilog {verilog}"
+    return f"python3 -m garc.char {options} --lef {lefs} {' '.join(names)}"
+
+
+def characterise(names, corners, netlists, lefs, out, runs_dir, jobs, root=tech.ROOT, verilog=None):
     """Run every arc of every cell at every corner and write one Liberty file per corner."""
-    described = {name: cell.load(name, pathlib.Path(netlists) / f"{name}.spice", pathlib.Path(lefs) / f"{name}.lef",
-                                 root) for name in names}
+    described = {name: cell.load(name, source(netlists, name, ".spice"), source(lefs, name, ".lef"), root, verilog)
+                 for name in names}
     plans = [(corner, run) for corner in corners for name in names for run in plan(described[name], corner)]
     results, seconds = {}, {}
     start = time.monotonic()
@@ -63,9 +80,7 @@ def characterise(names, corners, netlists, lefs, out, runs_dir, jobs, root=tech.
             raise
     wall = time.monotonic() - start
 
-    command = f"python3 -m garc.char --out {out} --lef {lefs} {' '.join(names)}"
-    if pathlib.Path(root).resolve() != tech.ROOT.resolve():
-        command = command.replace(" --lef ", f" --netlists {netlists} --root {root} --lef ", 1)
+    command = command_line(names, netlists, lefs, out, root, verilog)
     written = []
     for corner in corners:
         data = []
@@ -98,8 +113,12 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--runs", default="build/char")
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--lef", default="build/lef", help="folder of the LEF files that give each area")
+    parser.add_argument("--netlists", default="build/extracted",
+                        help="folder of NAME.spice files, or one SPICE file that holds every cell")
+    parser.add_argument("--lef", default="build/lef",
+                        help="folder of the LEF files that give each area, or one LEF file that holds every cell")
+    parser.add_argument("--verilog", help="one Verilog file that holds every cell, for the port directions "
+                                          "(default: ROOT/cells/NAME/NAME.v)")
     parser.add_argument("--limits", default=str(tech.ROOT / "signoff" / "slices.limits.toml"))
     parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
     parser.add_argument("--root", default=str(tech.ROOT), help="folder that holds cells/NAME/char.toml")
@@ -112,7 +131,8 @@ def main(argv=None):
             raise CharError(f"unknown corner {unknown[0]!r}; the limits file has {', '.join(known)}")
         jobs = workers()
         written, seconds, wall = characterise(args.cells, [known[name] for name in chosen],
-                                              args.netlists, args.lef, args.out, args.runs, jobs, args.root)
+                                              args.netlists, args.lef, args.out, args.runs, jobs, args.root,
+                                              args.verilog)
     except CharError as error:
         print(f"char: error: {error}", file=sys.stderr)
         return 1

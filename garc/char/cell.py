@@ -72,9 +72,20 @@ def subckt_ports(netlist, name):
     for supply in SUPPLIES:
         if supply not in ports:
             raise CharError(f"{netlist}: .subckt {name} has no port {supply}")
-    strange = set()
+
+    # The other cells of a library netlist are not simulated, so only this cell and the lines outside every
+    # .subckt are searched.
+    strange, inside = set(), None
     for line in text.splitlines():
         words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower() if len(words) > 1 else ""
+            continue
+        if words and words[0].lower() == ".ends":
+            inside = None
+            continue
+        if inside not in (None, name.lower()):
+            continue
         if not words or words[0][0] in "*.+" or words[0][0].upper() in "CR":
             continue
         model = [word for word in words if "=" not in word][-1] if words[0][0].upper() == "X" else words[0]
@@ -85,7 +96,7 @@ def subckt_ports(netlist, name):
     return ports
 
 
-def load(name, netlist, lef_path=None, root=tech.ROOT):
+def load(name, netlist, lef_path=None, root=tech.ROOT, verilog=None):
     """Describe a slice from its netlist, Verilog, char.toml and LEF."""
     folder = pathlib.Path(root) / "cells" / name
     try:
@@ -93,7 +104,7 @@ def load(name, netlist, lef_path=None, root=tech.ROOT):
     except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"cannot read {folder / 'char.toml'}: {error}") from error
     try:
-        directions = lef.read_directions(folder / f"{name}.v", name)
+        directions = lef.read_directions(verilog or folder / f"{name}.v", name)
     except lef.LefError as error:
         raise CharError(str(error)) from error
     ports = subckt_ports(netlist, name)

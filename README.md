@@ -18,8 +18,9 @@ of section 8 on the PATH. The first builds the Python environment, the
 layouts, the extracted netlists, the Liberty files, the Verilog models, the
 tiled counters and the routed block. The second runs the unit tests, the
 second-simulation checks of section 5, the comparison with the kit cells, the
-checks of the routed block and both sign-off runs, `signoff/slices.toml` for
-the slices and `signoff/counters.toml` for the tiled counters.
+checks of the routed block and the sign-off runs, `signoff/slices.toml` for
+the slices, `signoff/counters.toml` for the tiled counters and
+`signoff/kitcells.toml` for two kit cells (section 5.1).
 
 ```
 make
@@ -304,6 +305,64 @@ value twice too long, or the value of the other T edge, fails.
 The comparison with the kit cells that each slice replaces is kept in
 `doc/comparison.rst` and printed by `make check`. `make report-commit`
 renews it after `make lib-commit`.
+
+### 5.1 Kit cells
+
+Two cells of the kit, the clock gate sg13g2_lgcp_1 and the flip-flop
+sg13g2_dfrbpq_1, are characterised in the same way as the slices, so that the
+clock-gate and flip-flop runs are judged on cells that garc did not draw. Their
+tables are kept in `kitcells/cells/NAME/char.toml` and are given below.
+
+| Cell | Table | Content |
+|---|---|---|
+| sg13g2_lgcp_1 | `[icg]` | `latch_posedge`, clock CLK, enable GATE, out GCLK |
+| sg13g2_dfrbpq_1 | `[ff]` | clocked_on CLK, next_state D, clear !RESET_B, Q the state IQ |
+
+The netlist, LEF and Verilog are read as they are from the kit's library files
+under PDK_ROOT (`libs.ref/sg13g2_stdcell`). For this, `--netlists` and `--lef`
+also take one file that holds every cell in place of a folder, and `--verilog`
+names one Verilog file from which the port directions are read. In a netlist
+of several cells, only the named cell and the lines outside every `.subckt` are
+searched for devices other than low-voltage MOS, because no other cell is
+simulated (the kit's antenna cell holds diodes).
+
+`make kitcells`, which `make check` runs, writes their Liberty to
+`build/kitcells/lib/` at tt and ss and then runs
+`signoff run signoff/kitcells.toml`. This Liberty is not part of the library
+and is not copied to `lib/`. The sign-off run simulates the kit's SPICE netlist
+and judges liberty, logic and arcs against ngspice, and reference against the
+kit's Liberty of the same corner. The configuration includes no locked limits
+file, so the lock check passes with a note and the run is taken whole.
+
+The runs of one `make kitcells` on 8 workers are given below.
+
+| Cell | Corner | Runs | Core-minutes |
+|---|---|---|---|
+| sg13g2_lgcp_1 | tt | 11 | 1.10 |
+| sg13g2_lgcp_1 | ss | 11 | 0.72 |
+| sg13g2_dfrbpq_1 | tt | 18 | 3.47 |
+| sg13g2_dfrbpq_1 | ss | 18 | 3.20 |
+
+The characterisation took 8.49 core-minutes and 1.10 minutes wall time, and
+the sign-off run 21 s. The whole target took 87 s and 8.96 core-minutes of
+processor time (user and system). On 2 cores (taskset) it took 271 s, of which
+the characterisation took 237 s and the sign-off run 35 s. Both exceed the
+budget of the stage, which is 6 core-minutes, 1 minute on 8 cores and 3
+minutes on 2 cores.
+
+The sign-off run passed lock (1 item), liberty (20), reference (2), logic (4)
+and arcs (97). The median error of the delay and slew tables against the kit's
+was 0.85 % at tt and 0.87 % at ss, over 392 entries at each corner (limit 25 %
+for a netlist without parasitics). The constraints lie 16 % and 12 % from the
+kit's at the median, which reference notes and does not judge. The arcs check
+does not simulate the high pulse width of CLK of sg13g2_lgcp_1 or the energy
+of Q of sg13g2_dfrbpq_1, since no allowed input sequence shows them, and
+compares constraints, capacitance, leakage and energy only roughly.
+
+Note that the CLK to Q arc of sg13g2_dfrbpq_1 carries cell_rise and
+rise_transition alone, because the CLK-edges run of a flip-flop whose
+next_state is D never lowers Q. The liberty check notes the arc as left out,
+and `signoff/pending` lists it.
 
 ## 6 Tiled counters
 
