@@ -369,35 +369,31 @@ and judges liberty, logic and arcs against ngspice, and reference against the
 kit's Liberty of the same corner. The configuration includes no locked limits
 file, so the lock check passes with a note and the run is taken whole.
 
-The runs of one `make kitcells` on 8 workers are given below.
+The runs of one `make kitcells` on 8 workers, on the commit that added this
+section with the clock run planned from next_state, are given below.
 
 | Cell | Corner | Runs | Core-minutes |
 |---|---|---|---|
-| sg13g2_lgcp_1 | tt | 11 | 1.10 |
-| sg13g2_lgcp_1 | ss | 11 | 0.72 |
-| sg13g2_dfrbpq_1 | tt | 18 | 3.47 |
-| sg13g2_dfrbpq_1 | ss | 18 | 3.20 |
+| sg13g2_lgcp_1 | tt | 11 | 1.04 |
+| sg13g2_lgcp_1 | ss | 11 | 1.14 |
+| sg13g2_dfrbpq_1 | tt | 18 | 4.25 |
+| sg13g2_dfrbpq_1 | ss | 18 | 2.92 |
 
-The characterisation took 8.49 core-minutes and 1.10 minutes wall time, and
-the sign-off run 21 s. The whole target took 87 s and 8.96 core-minutes of
-processor time (user and system). On 2 cores (taskset) it took 271 s, of which
-the characterisation took 237 s and the sign-off run 35 s. Both exceed the
-budget of the stage, which is 6 core-minutes, 1 minute on 8 cores and 3
-minutes on 2 cores.
+The characterisation took 9.35 core-minutes and 1.22 minutes of wall time,
+and the sign-off run 17 s. The whole target took 90 s and 9.2 core-minutes of
+processor time. This exceeds the budget of the stage, 6 core-minutes and 1
+minute on 8 cores, and `signoff/pending` says so. Most of it goes to the
+setup, hold and clear runs of the flip-flop.
 
 The sign-off run passed lock (1 item), liberty (20), reference (2), logic (4)
-and arcs (97). The median error of the delay and slew tables against the kit's
-was 0.85 % at tt and 0.87 % at ss, over 392 entries at each corner (limit 25 %
-for a netlist without parasitics). The constraints lie 16 % and 12 % from the
-kit's at the median, which reference notes and does not judge. The arcs check
-does not simulate the high pulse width of CLK of sg13g2_lgcp_1 or the energy
-of Q of sg13g2_dfrbpq_1, since no allowed input sequence shows them, and
-compares constraints, capacitance, leakage and energy only roughly.
-
-Note that the CLK to Q arc of sg13g2_dfrbpq_1 carries cell_rise and
-rise_transition alone, because the CLK-edges run of a flip-flop whose
-next_state is D never lowers Q. The liberty check notes the arc as left out,
-and `signoff/pending` lists it.
+and arcs (107). The median error of the delay and slew tables against the
+kit's was 0.93 % at tt and 0.92 % at ss, over 490 entries at each corner
+(limit 25 % for a netlist without parasitics), with the CLK to Q arc of
+sg13g2_dfrbpq_1 rising and falling. The constraints lie 16 % and 12 % from
+the kit's at the median, which reference notes and does not judge. The arcs
+check does not simulate the high pulse width of CLK of sg13g2_lgcp_1, since
+no allowed input sequence shows it, and compares constraints, capacitance,
+leakage and energy only roughly.
 
 ## 6 Tiled counters
 
