@@ -9,7 +9,8 @@ import sys
 
 import pytest
 
-from garc.char import CharError, crosscheck, liberty, spice
+from garc.char import CharError, crosscheck, liberty, search, spice
+from garc.char.arcs import ramp
 
 ROOT      = pathlib.Path(__file__).resolve().parent.parent
 NETLISTS  = ROOT / "build" / "extracted"
@@ -236,7 +237,7 @@ def test_missing_file_fails(tmp_path, capsys, missing, reason):
     code, out = run(argv, capsys)
     assert code == 1
     assert reason in out
-    assert "crosscheck: 6 comparisons, 6 fail" in out
+    assert "crosscheck: 8 comparisons, 8 fail" in out
     assert not (tmp_path / "runs").exists()
 
 
@@ -310,9 +311,9 @@ def test_bad_ngspice_output_fails(tmp_path, capsys, fake_ngspice, body, reason):
     install(body)
     code, out = run(["--netlists", str(netlists), "--runs", str(tmp_path / "runs")], capsys)
     assert code == 1
-    assert out.count("cannot run") == 6
+    assert out.count("cannot run") == 8
     assert reason in out
-    assert "crosscheck: 6 comparisons, 6 fail" in out
+    assert "crosscheck: 8 comparisons, 8 fail" in out
     assert (tmp_path / "runs" / "csprop_delay_tt" / ".spiceinit").read_text().startswith("set num_threads=1\n")
 
 
@@ -345,7 +346,7 @@ def test_bit_slice_checked_only_when_listed(tmp_path):
     without = [title for title, _ in crosscheck.checks(args)]
     args.config = ALL_CELLS
     every = [title for title, _ in crosscheck.checks(args)]
-    assert len(without) == 4 and len(every) == 6
+    assert len(without) == 4 and len(every) == 8
     assert not [title for title in without if crosscheck.BIT in title]
 
 
@@ -362,7 +363,7 @@ def test_command_passes_on_committed_files():
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     rows = [text for text in done.stdout.splitlines() if text.startswith("  garc_")]
-    count = 11 + 4 * (crosscheck.BIT in cells)
+    count = 11 + 8 * (crosscheck.BIT in cells)
     assert len(rows) == count
     assert all(" pass " in text or text.endswith(" pass") for text in rows)
     assert f"crosscheck: {count} comparisons, 0 fail" in done.stdout
@@ -374,8 +375,8 @@ def test_command_passes_on_committed_files():
 
 BIT_LIBERTY = """\
 library (sample) {
-  nom_voltage : 1.2;
-  nom_temperature : 25;
+  nom_voltage : NOM_VOLTAGE;
+  nom_temperature : NOM_TEMPERATURE;
   cell (garc_cntbit_1) {
     pin (T) {
       timing () {
@@ -403,7 +404,7 @@ library (sample) {
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
-          values ("-0.0415, 0.1, 0.1", "0.2, 0.2, 0.2", "0.3, 0.3, 0.3");
+          values ("-0.0415, 0.1, 0.1", "0.2, 0.2, 0.2", "0.3, 0.3, HOLD_SLOWEST");
         }
       }
     }
@@ -450,9 +451,9 @@ def test_constraint_of_the_other_edge_fails_past_it(long0, long1):
 
 def test_copies_sit_either_side_of_the_written_value():
     gaps = crosscheck.race_gaps(0.174)
-    assert gaps["short"] == pytest.approx(0.174 - crosscheck.RACE_MARGIN)
-    assert gaps["long"] == pytest.approx(0.174 + crosscheck.RACE_MARGIN)
-    text = crosscheck.copies("hold", -0.0415)
+    assert gaps["short"] == pytest.approx(0.174 - 0.012)
+    assert gaps["long"] == pytest.approx(0.174 + 0.012)
+    text = crosscheck.copies("hold", crosscheck.race_gaps(-0.0415))
     assert text.count("garc_cntbit_1") == 6
     assert "{t_ck + -0.0535e-9 - ramp / 2}" in text
 
@@ -460,15 +461,20 @@ def test_copies_sit_either_side_of_the_written_value():
 def test_constraint_bench_holds_every_placeholder():
     bench = ROOT / "benches" / "crosscheck" / crosscheck.CONSTRAINT
     assert set(crosscheck.PLACEHOLDER.findall(bench.read_text())) == \
-        {"MODELS", "PROCESS", "TEMP", "VDD", "NETLIST", "SLEW", "T_CK", "T_END", "COPIES", "MEASURES"}
+        {"MODELS", "PROCESS", "TEMP", "VDD", "NETLIST", "SLEW", "STORE_SLEW", "T_CK", "T_END", "T_STEP", "COPIES",
+         "MEASURES"}
 
 
-def bit_setup(tmp_path, rise="0.174", fall="0.083"):
-    """Liberty folder with the tt library of a sample bit slice, and the arguments of a check."""
-    corner = spice.corners(ROOT / "signoff" / "slices.limits.toml")["tt"]
+def bit_setup(tmp_path, rise="0.174", fall="0.083", corner="tt", hold="0.3"):
+    """Liberty folder with one corner's library of a sample bit slice, and the arguments of a check."""
+    corner = spice.corners(ROOT / "signoff" / "slices.limits.toml")[corner]
     folder = tmp_path / "lib"
     folder.mkdir(exist_ok=True)
-    text = BIT_LIBERTY.replace("SETUP_RISE", rise).replace("SETUP_FALL", fall)
+    values = {"SETUP_RISE": rise, "SETUP_FALL": fall, "HOLD_SLOWEST": hold,
+              "NOM_VOLTAGE": f"{corner.vdd:g}", "NOM_TEMPERATURE": f"{corner.temp:g}"}
+    text = BIT_LIBERTY
+    for name, value in values.items():
+        text = text.replace(name, value)
     (folder / f"{corner.library}.lib").write_text(text)
     args = type("Args", (), {"lib": folder, "netlists": tmp_path / "netlists",
                              "benches": ROOT / "benches" / "crosscheck", "runs": tmp_path / "runs"})()
@@ -487,6 +493,131 @@ def test_constraint_marker_lines_must_be_whole(tmp_path, fake_ngspice, body, rea
     args.netlists = netlists
     with pytest.raises(CharError, match=reason):
         crosscheck.check_constraint(args, corner, "setup")
+
+
+# ----------------------------------------------------------------------------
+# Hold at the slowest slews
+# ----------------------------------------------------------------------------
+
+SLOWEST_HOLD = -0.292437    # ns, ss fall_constraint of T at 2.5074 ns on both pins
+
+
+def resolution(slew):
+    """Width of the characteriser's last bracket of a setup or hold with both slews at slew, in ns."""
+    return 2 * (ramp(slew) + search.SPAN) / 2 ** search.STEPS
+
+
+def test_short_copies_lie_past_the_resolution():
+    assert resolution(crosscheck.LEAST.slew) == pytest.approx(0.00830, abs=1e-5)
+    assert resolution(crosscheck.SLOWEST.slew) == pytest.approx(0.07311, abs=1e-5)
+    for point in (crosscheck.LEAST, crosscheck.SLOWEST):
+        assert point.short > resolution(point.slew)
+    assert crosscheck.SLOWEST.short == pytest.approx(0.012 + resolution(crosscheck.SLOWEST.slew), abs=5e-4)
+    assert crosscheck.SLOWEST.past == crosscheck.LEAST.past
+
+
+def test_slowest_copies_and_window():
+    point = crosscheck.SLOWEST
+    gaps = crosscheck.race_gaps(SLOWEST_HOLD, point)
+    assert gaps == pytest.approx({"far": 5.2, "short": SLOWEST_HOLD - 0.085, "long": SLOWEST_HOLD + 0.012})
+    text = crosscheck.copies("hold", gaps, point)
+    assert text.count("garc_cntbit_1") == 6
+    assert text.count("{t_ck - 4e-9 - store / 2} 0 {t_ck - 4e-9 + store / 2} {vdd}") == 6
+    assert "{t_ck + -0.3774e-9 - ramp / 2} {vdd} {t_ck + -0.3774e-9 + ramp / 2} 0" in text
+    assert "{t_ck + -0.2804e-9 - ramp / 2} {vdd} {t_ck + -0.2804e-9 + ramp / 2} 0" in text
+
+    # far copy and judged copies inside the transient
+    half = ramp(point.slew) / 2
+    assert point.t_ck * 1e9 - point.lead > 1.3 and point.t_ck * 1e9 - half > 1.3
+    assert point.t_ck * 1e9 + gaps["long"] + half + 1.5 < point.t_end * 1e9
+    assert point.t_ck * 1e9 + point.far - half > point.t_ck * 1e9 + half
+    lines = crosscheck.measures(1.08, point=point)
+    assert "let from1 = 6e-09 + 1.1 * far1" in lines
+    assert "meas tran end_short0 find v(qshort0) at=1.119e-08" in lines
+
+
+def test_slowest_hold_that_holds_passes():
+    rows = crosscheck.race_rows("ss", "hold", SLOWEST_HOLD, marks(True, False, True, True, 1.08), 1.08,
+                                crosscheck.SLOWEST)
+    assert [row.passed for row in rows] == [True, True]
+    assert "works 12 ps past" in rows[0].figure and "fails 85 ps short" in rows[1].figure
+    assert "slews 2.5074 ns" in rows[0].figure
+    assert rows[0].check == pytest.approx(SLOWEST_HOLD + 0.012)
+    assert rows[1].check == pytest.approx(SLOWEST_HOLD - 0.085)
+
+
+@pytest.mark.parametrize("long0, long1", [(False, True), (True, False)])
+def test_slowest_hold_too_short_fails_past_it(long0, long1):
+    rows = crosscheck.race_rows("ss", "hold", SLOWEST_HOLD, marks(False, False, long0, long1, 1.08), 1.08,
+                                crosscheck.SLOWEST)
+    assert [row.passed for row in rows] == [False, True]
+    assert f"fails with Q = {0 if not long0 else 1}" in rows[0].note
+
+
+@pytest.mark.parametrize("short0, short1", [(False, True), (True, False)])
+def test_slowest_hold_passes_when_either_state_fails_short_of_it(short0, short1):
+    rows = crosscheck.race_rows("ss", "hold", SLOWEST_HOLD, marks(short0, short1, True, True, 1.08), 1.08,
+                                crosscheck.SLOWEST)
+    assert [row.passed for row in rows] == [True, True]
+
+
+def test_slowest_hold_too_long_fails_short_of_it():
+    rows = crosscheck.race_rows("ss", "hold", SLOWEST_HOLD, marks(True, True, True, True, 1.08), 1.08,
+                                crosscheck.SLOWEST)
+    assert [row.passed for row in rows] == [True, False]
+    assert rows[1].note == "both states still switch"
+
+
+FAR    = "echo '@@ FAR0 delay=9e-10'; echo '@@ FAR1 delay=9.4e-10'"
+COPIES = ("echo '@@ SHORT0 worst=1.078 end=1.08'; echo '@@ LONG0 worst=1.078 end=1.08'; "
+          "echo '@@ SHORT1 worst=1.08 end=1.08'; echo '@@ LONG1 worst=0.004 end=0'")
+
+
+def test_slowest_deck_output_read_whole(tmp_path, fake_ngspice):
+    install, netlists = fake_ngspice
+    install(f"{FAR}; {COPIES}; exit 0")
+    corner, args = bit_setup(tmp_path, corner="ss", hold=str(SLOWEST_HOLD))
+    args.netlists = netlists
+    rows = crosscheck.check_constraint(args, corner, "hold", crosscheck.SLOWEST)
+    assert [row.passed for row in rows] == [True, True]
+    assert [row.written for row in rows] == [SLOWEST_HOLD, SLOWEST_HOLD]
+    deck = (tmp_path / "runs" / "cntbit_hold_slowest_ss" / "deck.sp").read_text()
+    assert ".param ramp   = {2.5074 / 0.6 * 1e-9}" in deck and ".param store  = {0.0186 / 0.6 * 1e-9}" in deck
+    assert ".param t_step = 5e-12" in deck and ".tran {t_step} {t_end}" in deck
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("exit 0",                                                          "not the far delays"),
+    (f"{FAR}; exit 0",                                                  "not the far delays"),
+    (f"{COPIES}; exit 0",                                               "not the far delays"),
+    (f"{FAR}; {COPIES.replace('LONG1', 'LONG2')}; exit 0",              "not the far delays"),
+    (f"{FAR}; {COPIES}; echo '@@ LONG1 worst=0 end=0'; exit 0",         "printed twice"),
+    (f"{FAR}; {COPIES.replace('end=0', 'end=')}; exit 0",               "is not a number"),
+    (f"{FAR}; {COPIES.replace('worst=0.004', 'worst=nan')}; exit 0",    "is not a number"),
+    (f"{FAR}; {COPIES.replace(' end=0', '')}; exit 0",                  "not the far delays"),
+    (f"{FAR}; {COPIES}; echo 'Error: measure  far1  trig(TARG) : out of interval'; exit 0", "ngspice: Error"),
+    (f"{FAR}; echo ' meas tran worst_long1 max v(qlong1) failed!'; exit 0", "measure worst_long1 failed"),
+    (f"{FAR}; {COPIES}; echo 'doAnalyses: TRAN:  Timestep too small'; exit 0", "Timestep too small"),
+    (f"{FAR}; {COPIES}; exit 1",                                        "exited with code 1"),
+])
+def test_slowest_deck_output_missing_or_garbled_fails(tmp_path, fake_ngspice, body, reason):
+    install, netlists = fake_ngspice
+    install(body)
+    corner, args = bit_setup(tmp_path, corner="ss", hold=str(SLOWEST_HOLD))
+    args.netlists = netlists
+    with pytest.raises(CharError, match=reason):
+        crosscheck.check_constraint(args, corner, "hold", crosscheck.SLOWEST)
+
+
+def test_slowest_hold_outside_the_table_fails(tmp_path, fake_ngspice):
+    install, netlists = fake_ngspice
+    install(f"{FAR}; {COPIES}; exit 0")
+    corner, args = bit_setup(tmp_path, corner="ss", hold=str(SLOWEST_HOLD))
+    args.netlists = netlists
+    path = args.lib / f"{corner.library}.lib"
+    path.write_text(path.read_text().replace('"0.0186, 0.3294, 2.5074"', '"0.0186, 0.3294, 1.263"'))
+    with pytest.raises(CharError, match="outside"):
+        crosscheck.check_constraint(args, corner, "hold", crosscheck.SLOWEST)
 
 
 # ----------------------------------------------------------------------------
@@ -512,4 +643,20 @@ def test_setup_twice_too_long_or_swapped_fails_in_ngspice(tmp_path, schematic, r
     corner, args = bit_setup(tmp_path, rise, fall)
     args.netlists = schematic
     rows = crosscheck.check_constraint(args, corner, "setup")
+    assert [row.passed for row in rows] == passed
+
+
+# Q = 1 is the later state at the slowest slews. On the schematic at ss its
+# copy misses the edge at a gap of -0.2725 ns and switches in time at -0.2720
+# ns; each value below puts one judged copy 2 ps to one side of that.
+@pytest.mark.parametrize("hold, passed", [
+    ("-0.2865", [False, True]),     # long copy 2 ps short of the crossing
+    ("-0.2820", [True, True]),      # long copy 2 ps past it
+    ("-0.1850", [True, False]),     # short copy 2 ps past it
+    ("-0.1895", [True, True]),      # short copy 2 ps short of it
+])
+def test_slowest_hold_just_either_side_of_each_limit_in_ngspice(tmp_path, schematic, hold, passed):
+    corner, args = bit_setup(tmp_path, corner="ss", hold=hold)
+    args.netlists = schematic
+    rows = crosscheck.check_constraint(args, corner, "hold", crosscheck.SLOWEST)
     assert [row.passed for row in rows] == passed

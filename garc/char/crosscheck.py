@@ -44,17 +44,24 @@ SPECIFY_ROUNDING  = 0.0005      # ns, specify delays carry three decimals
 SETTLED           = 0.02        # share of VDD from a rail
 
 # Constraint of the bit slice, (timing_type, table) of each T edge that
-# switches Q, judged at the least slews by copies of the cell a margin
-# either side of the written value
-RACES            = {"setup": ("setup_rising", "rise_constraint"), "hold": ("hold_rising", "fall_constraint")}
-RACE_SLEW        = 0.0186    # ns, constrained and related slew
-RACE_MARGIN      = 0.012     # ns, more than the 8.3 ps resolution of the characteriser there
-FAR_GAP          = 1.0       # ns, gap of the copies that give the reference delay
-BIT_LOAD         = 1e-15     # F on each Q, the least load of the tables
-LATE             = 1.1       # share of the far delay after which Q must have switched
-T_CK             = 2.5e-9    # s, race clock
-T_END            = 3.5e-9    # s, end of the transient
-T_LAST           = 3.49e-9   # s, where the end level is read
+# switches Q, judged by copies of the cell either side of the written value
+RACES      = {"setup": ("setup_rising", "rise_constraint"), "hold": ("hold_rising", "fall_constraint")}
+BIT_LOAD   = 1e-15     # F on each Q, the least load of the tables
+LATE       = 1.1       # share of the far delay after which Q must have switched
+STORE_SLEW = 0.0186    # ns, edges that store Q before the race
+LAST       = 0.01      # ns before the end, where the end level is read
+
+# A judged point: slew of both race edges (ns), distances of the copies past
+# and short of the written value (ns), gap of the far copies (ns), lead of
+# the T rise ahead of a hold race (ns), race clock, end of the transient and
+# largest time step (s)
+Point = collections.namedtuple("Point", "name slew past short far lead t_ck t_end step")
+
+# The written value may lie one bisection resolution past the crossing (8.3 ps
+# at the least slews, 73 ps at the slowest), so the short copies sit further
+# off than that, and the slowest point takes the least point's 12 ps beyond it.
+LEAST   = Point("least",   0.0186, 0.012, 0.012, 1.0, 0.8, 2.5e-9,  3.5e-9, 1e-12)
+SLOWEST = Point("slowest", 2.5074, 0.012, 0.085, 5.2, 4.0, 6.0e-9, 11.2e-9, 5e-12)
 
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 FIGURE      = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
@@ -316,47 +323,49 @@ def corner_values(corner, path):
 # T constraints of the bit slice
 # ----------------------------------------------------------------------------
 
-def t_source(name, kind, gap, qstart):
-    """PWL of one copy's T: the store pulse around t_pre, then the race edge at gap (ns) from t_ck."""
-    ramp, level = "ramp / 2", "{vdd}" if qstart else "0"
-    points = ["0 0", f"{{t_pre - 0.3e-9 - {ramp}}} 0", f"{{t_pre - 0.3e-9 + {ramp}}} {level}",
-              f"{{t_pre + 0.3e-9 - {ramp}}} {level}", f"{{t_pre + 0.3e-9 + {ramp}}} 0"]
+def t_source(name, kind, gap, qstart, point=LEAST):
+    """PWL of one copy's T: the store pulse around t_pre, then the race edge at gap (ns) from t_ck.
+
+    The store pulse rises 0.6 ns ahead of the store clock, beyond the 0.38 ns setup of T at ss."""
+    store, ramp, level = "store / 2", "ramp / 2", "{vdd}" if qstart else "0"
+    points = ["0 0", f"{{t_pre - 0.6e-9 - {store}}} 0", f"{{t_pre - 0.6e-9 + {store}}} {level}",
+              f"{{t_pre + 0.3e-9 - {store}}} {level}", f"{{t_pre + 0.3e-9 + {store}}} 0"]
     if kind == "setup":
         points += [f"{{t_ck - {gap:.4f}e-9 - {ramp}}} 0", f"{{t_ck - {gap:.4f}e-9 + {ramp}}} {{vdd}}"]
     else:
-        points += [f"{{t_ck - 0.8e-9 - {ramp}}} 0", f"{{t_ck - 0.8e-9 + {ramp}}} {{vdd}}",
+        points += [f"{{t_ck - {point.lead:g}e-9 - {store}}} 0", f"{{t_ck - {point.lead:g}e-9 + {store}}} {{vdd}}",
                    f"{{t_ck + {gap:.4f}e-9 - {ramp}}} {{vdd}}", f"{{t_ck + {gap:.4f}e-9 + {ramp}}} 0"]
     return f"v{name} t{name} 0 pwl({' '.join(points)})"
 
 
-def race_gaps(written):
+def race_gaps(written, point=LEAST):
     """Gap of each copy by name: a far copy, one short of the written value and one past it."""
-    return {"far": FAR_GAP, "short": written - RACE_MARGIN, "long": written + RACE_MARGIN}
+    return {"far": point.far, "short": written - point.short, "long": written + point.past}
 
 
-def copies(kind, written):
+def copies(kind, gaps, point=LEAST):
     lines = []
     for qstart in (0, 1):
-        for role, gap in race_gaps(written).items():
+        for role, gap in gaps.items():
             name = f"{role}{qstart}"
-            lines += [t_source(name, kind, gap, qstart),
+            lines += [t_source(name, kind, gap, qstart, point),
                       f"x{name} ck t{name} rst q{name} vdd vss {BIT}",
                       f"c{name} q{name} 0 {BIT_LOAD:g}"]
     return "\n".join(lines)
 
 
-def measures(vdd):
+def measures(vdd, roles=("short", "long"), point=LEAST):
     """Control lines: per start state the far delay, then each copy's worst level after it and its end level."""
     lines = []
     for qstart, edge, worst in ((0, "rise", "min"), (1, "fall", "max")):
         lines += [f"meas tran far{qstart} trig v(ck) val={vdd / 2:g} rise=2 targ v(qfar{qstart}) val={vdd / 2:g} "
                   f"{edge}=1",
-                  f"let from{qstart} = {T_CK:g} + {LATE} * far{qstart}",
+                  f"let from{qstart} = {point.t_ck:g} + {LATE} * far{qstart}",
                   f"echo @@ FAR{qstart} delay=$&far{qstart}"]
-        for role in ("short", "long"):
+        for role in roles:
             name = f"{role}{qstart}"
-            lines += [f"meas tran worst_{name} {worst} v(q{name}) from=$&from{qstart} to={T_END:g}",
-                      f"meas tran end_{name} find v(q{name}) at={T_LAST:g}",
+            lines += [f"meas tran worst_{name} {worst} v(q{name}) from=$&from{qstart} to={point.t_end:g}",
+                      f"meas tran end_{name} find v(q{name}) at={point.t_end - LAST * 1e-9:g}",
                       f"echo @@ {name.upper()} worst=$&worst_{name} end=$&end_{name}"]
     return "\n".join(lines)
 
@@ -368,19 +377,19 @@ def switched(qstart, worst, end, vdd):
     return worst > 0.5 * vdd and end > 0.9 * vdd
 
 
-def race_rows(corner, kind, written, marks, vdd):
+def race_rows(corner, kind, written, marks, vdd, point=LEAST):
     """Rows of a written constraint: every state passes past it, and some state fails short of it."""
     verdicts = {(role, qstart): switched(qstart, marks[f"{role.upper()}{qstart}"]["worst"],
                                          marks[f"{role.upper()}{qstart}"]["end"], vdd)
                 for role in ("short", "long") for qstart in (0, 1)}
-    figure = f"{BIT} T {kind} {RACES[kind][1]}, {corner}"
+    figure = f"{BIT} T {kind} {RACES[kind][1]}, {corner}, slews {point.slew:g} ns"
     long_failed = [str(qstart) for qstart in (0, 1) if not verdicts[("long", qstart)]]
     short_passed = all(verdicts[("short", qstart)] for qstart in (0, 1))
-    margin = f"{1000 * RACE_MARGIN:g} ps"
+    past, short = f"{1000 * point.past:g} ps", f"{1000 * point.short:g} ps"
     return [
-        Row(f"{figure}, works {margin} past the Liberty value (ns)", written, written + RACE_MARGIN,
+        Row(f"{figure}, works {past} past the Liberty value (ns)", written, written + point.past,
             not long_failed, f"fails with Q = {', '.join(long_failed)}" if long_failed else "both states switch"),
-        Row(f"{figure}, fails {margin} short of the Liberty value (ns)", written, written - RACE_MARGIN,
+        Row(f"{figure}, fails {short} short of the Liberty value (ns)", written, written - point.short,
             not short_passed, "both states still switch" if short_passed else "a state misses the edge"),
     ]
 
@@ -440,7 +449,7 @@ def check_leakage(args, corner):
     return leakage_rows(corner.name, written, measured)
 
 
-def check_constraint(args, corner, kind):
+def check_constraint(args, corner, kind, point=LEAST):
     timing_type, table_name = RACES[kind]
     group = library(args.lib, corner)
     pin = only(liberty.children(only(liberty.children(group, "cell", BIT), f"cell {BIT}"), "pin", "T"),
@@ -448,18 +457,20 @@ def check_constraint(args, corner, kind):
     arc = only([candidate for candidate in liberty.children(pin, "timing")
                 if candidate["attributes"].get("timing_type") == timing_type
                 and candidate["attributes"].get("related_pin") == "CK"], f"{timing_type} groups of {BIT} T")
-    written = entry(arc, table_name, RACE_SLEW, RACE_SLEW)
+    written = entry(arc, table_name, point.slew, point.slew)
     path = netlist(args.netlists, BIT)
 
-    values = {**corner_values(corner, path), "SLEW": f"{RACE_SLEW:g}", "T_CK": f"{T_CK:g}", "T_END": f"{T_END:g}",
-              "COPIES": copies(kind, written), "MEASURES": measures(corner.vdd)}
-    text, log = simulate(f"cntbit_{kind}_{corner.name}", pathlib.Path(args.benches) / CONSTRAINT, values, args.runs)
+    values = {**corner_values(corner, path), "SLEW": f"{point.slew:g}", "STORE_SLEW": f"{STORE_SLEW:g}",
+              "T_CK": f"{point.t_ck:g}", "T_END": f"{point.t_end:g}", "T_STEP": f"{point.step:g}",
+              "COPIES": copies(kind, race_gaps(written, point), point), "MEASURES": measures(corner.vdd, point=point)}
+    text, log = simulate(f"cntbit_{kind}_{point.name}_{corner.name}", pathlib.Path(args.benches) / CONSTRAINT,
+                         values, args.runs)
     marks = spice.blocks(text, [], log)
     keys = {"FAR0": {"delay"}, "FAR1": {"delay"}, **{f"{role}{q}": {"worst", "end"}
                                                      for role in ("SHORT", "LONG") for q in (0, 1)}}
     if {key: set(found) for key, found in marks.items()} != keys:
         raise CharError(f"{log}: the marker lines are not the far delays and one line per copy")
-    return race_rows(corner.name, kind, written, marks, corner.vdd)
+    return race_rows(corner.name, kind, written, marks, corner.vdd, point)
 
 
 def listed(config):
@@ -481,6 +492,8 @@ def checks(args):
     bit = [] if BIT not in cells else [
         (f"{BIT} T setup, tt",            lambda: check_constraint(args, corners["tt"], "setup")),
         (f"{BIT} T hold, tt",             lambda: check_constraint(args, corners["tt"], "hold")),
+        (f"{BIT} T hold, ss, slowest",    lambda: check_constraint(args, corners["ss"], "hold", SLOWEST)),
+        (f"{BIT} T hold, tt, slowest",    lambda: check_constraint(args, corners["tt"], "hold", SLOWEST)),
     ]
     return bit + [
         (f"{ARC} specify delays, tt",     lambda: check_specify(args, corners)),

@@ -287,6 +287,20 @@ where one ramp is 0.55 ns or 4.18 ns. The resolutions there are 8.3 ps, 16 ps
 and 73 ps. A negative constraint is judged in the same way, the shorter gap
 lying further on the negative side.
 
+A written setup or hold is the passing end of the last bracket. It therefore
+lies between the crossing and one resolution past it, on the side of the
+longer gap, and it is never shorter than the crossing that the bisection
+found. With 2.5074 ns on both pins a written value can be up to 73 ps longer
+than the cell needs. Sign-off does not resolve this. Its second gap lies 209
+ps short of the written value there, so a written value up to 209 ps longer
+than the crossing still passes. Its first gap is judged by the working
+criterion, which a Q that switches late but ends at the right level meets. On
+the cross-check bench at ss the copy from Q = 1 switches late in this way at
+gaps down to -0.347 ns, 14 ps short of its crossing. Judged on that bench,
+and with sign-off's first margin of about 15 ps there (3 % of the 0.488 ns
+clear delay at ss), a written hold up to about 29 ps too short would also
+pass sign-off.
+
 Sign-off simulates the Liberty delays, slews, constraints, capacitances,
 energies and leakage again. The figures that it does not simulate are checked
 at one point by `python3 -m garc.char.crosscheck`, with decks of its own in
@@ -300,6 +314,35 @@ written value and one far from it. It passes when both levels switch Q in time
 past the value and one level misses the edge short of it, by the pass
 criterion above. The 12 ps exceed the resolution of the bisection there, so a
 value twice too long, or the value of the other T edge, fails.
+
+The command also judges the hold of T falling with 2.5074 ns on T and on CK,
+at ss and at tt, on the same bench. There the copies let T fall 12 ps past and
+85 ps short of the written value, the 85 ps being the resolution of 73 ps and
+12 ps more. The point passes when the crossing of the bench lies between 85 ps
+short of the written value and 12 ps past it. A written hold more than 12 ps
+shorter than that crossing, or more than 85 ps longer, fails. Only the two
+race edges are slow. The edges that store Q keep 0.0186 ns, T rises 4 ns ahead
+of the race clock, and the far copies let T fall 5.2 ns after it, close to the
+characteriser's far gap of 5.18 ns. The transient runs for 11.2 ns with a
+largest time step of 5 ps. A time step of 2 ps or 10 ps moves the crossing by
+less than 1 ps.
+
+The results of `make crosscheck` on the extracted netlists of this revision,
+whose Liberty files match the committed ones, are given below. The crossing
+is that of the copy from Q = 1, the later of the two states. It was found with
+the same bench and copies every 0.5 ps at ss and every 1 ps at tt, which the
+command does not place. The copy from Q = 0 crosses between -0.42 ns and -0.40
+ns at ss and between -0.32 ns and -0.30 ns at tt.
+
+| Corner | Written hold | Crossing of the bench | Written value past the crossing | Far delay, Q rising and falling | Result |
+|---|---|---|---|---|---|
+| ss | -0.2924 ns | -0.3335 ns to -0.3330 ns | 41 ps | 0.901 ns, 0.937 ns | pass |
+| tt | -0.2193 ns | -0.274 ns to -0.273 ns | 54 ps | 0.581 ns, 0.619 ns | pass |
+
+The two points add two ngspice runs to the six of the command, of 12.3 and
+15.3 CPU seconds at ss and at tt, against 35.5 CPU seconds for the other six.
+Each is shorter than a run at the least slews (16.5 CPU seconds), so the
+command took 21.6 s of wall time on 6 cores against 20.0 s without them.
 
 The comparison with the kit cells that each slice replaces is kept in
 `doc/comparison.rst` and printed by `make check`. `make report-commit`
