@@ -40,9 +40,8 @@ FIT_FROM  = 1e-12       # s, greatest distance from the balance in the fit
 GUARD     = 16          # least distance from the balance, in final bracket widths
 FIT_LEAST = 3           # points
 RESOLVE   = 10          # resolving allowance of the minimum hit width, in tau
-TOLERANCE = 0.35        # error of the pulse at a fitted point, in tau
 TAU_LEAST = 1e-12       # s, least tau of a late CK rise
-RUNT      = 12          # halvings of each edge of a runt span
+RUNT      = 8           # halvings of each end of a runt span
 LOW_SPAN  = (0.1e-9, 1.1e-9)
 LOW_STEPS = 10
 WIDTHS    = "0.5,1,1.5"
@@ -75,8 +74,9 @@ class Tran:
 # The balance runs hold the latch's decision to about 1e-18 s of SHUT time:
 # with a relative tolerance of 1e-6 and steps of 5 ps the extra delay of the
 # reference grows by tau ln 2 with every halving down to 4e-18 s, and the full
-# row keeps the lumped load's balance, whereas other tolerances move the
-# balance by up to 6e-13 s. The other runs decide nothing that fine.
+# row keeps the lumped load's balance. Other tolerances moved the balance by
+# up to 6e-13 s, and steps of 10 ps left fitted points 91 ps off the fit. The
+# other runs decide nothing that fine.
 ACCURATE = Tran(5e-12, 1e-6)
 PLAIN    = Tran(10e-12, 1e-4)
 ROW      = Tran(50e-12, 1e-3)
@@ -676,10 +676,6 @@ class Span(Tran):
         self.end = end
 
 
-def quoted(text):
-    return f'"{text}"'
-
-
 # ----------------------------------------------------------------------------
 # Runs on the lumped load and on the row
 # ----------------------------------------------------------------------------
@@ -881,6 +877,12 @@ def runt_span(bench, found, loads, least_pulse):
     return outer - inner
 
 
+def late_window(edges, width, least_pulse):
+    """The greatest window of the late CK rises alone, without the runt spans."""
+    found = greatest(edges, lambda edge: edge.window(width, least_pulse) - edge.span)
+    return found.window(width, least_pulse) - found.span
+
+
 def balance(bench, loads, nominal, least_pulse, figures):
     setting = bench.setting
     futures = {name: bench.pool.submit(bench.chain, name == "rise", loads, setting.steps, ACCURATE, "balance", HELD)
@@ -902,7 +904,7 @@ def balance(bench, loads, nominal, least_pulse, figures):
         fitted_edge = found.fit
         figures += [(f"tau_{found.name}_ps", fitted_edge.tau * 1e12), (f"t0_{found.name}_ps", fitted_edge.t0 * 1e12),
                     (f"fit_points_{found.name}", fitted_edge.points),
-                    (f"fit_residual_{found.name}_ps", fitted_edge.spread * 1e12)]
+                    (f"fit_residual_{found.name}_tau", fitted_edge.spread / fitted_edge.tau)]
     late = [found for found in edges if found.fit is not None]
     if not late:
         raise BenchError("no SHUT edge gives a late CK rise, so no minimum hit width can be set")
@@ -911,12 +913,14 @@ def balance(bench, loads, nominal, least_pulse, figures):
     worst = greatest(edges, lambda found: found.window(least, least_pulse))
     at_least = worst.window(least, least_pulse)
     figures += [("tau_ps", greatest(late, lambda found: found.fit.tau).fit.tau * 1e12),
-                ("min_width_ns", least * 1e9), ("window_fs", at_least * 1e15), ("between_ms", between(at_least) * 1e3)]
+                ("min_width_ns", least * 1e9), ("late_window_fs", late_window(late, least, least_pulse) * 1e15),
+                ("window_fs", at_least * 1e15), ("between_ms", between(at_least) * 1e3)]
     if setting.width is not None:
         chosen = greatest(edges, lambda found: found.window(setting.width, least_pulse))
         at_width = chosen.window(setting.width, least_pulse)
-        figures += [("width_ns", setting.width * 1e9), ("window_at_width_fs", at_width * 1e15),
-                    ("between_at_width_ms", between(at_width) * 1e3)]
+        figures += [("width_ns", setting.width * 1e9),
+                    ("late_window_at_width_fs", late_window(late, setting.width, least_pulse) * 1e15),
+                    ("window_at_width_fs", at_width * 1e15), ("between_at_width_ms", between(at_width) * 1e3)]
     return late, least
 
 
@@ -1145,7 +1149,7 @@ def measure(bench):
         fitted(bench, edges, found, least_pulse, figures)
         least = found if least is None else least
     if "sweep" in kinds:
-        sweep(bench, loads, setting.width or least or HELD, least_pulse, figures)
+        sweep(bench, loads, least or setting.width or HELD, least_pulse, figures)
     if "width" in kinds:
         widths(bench, least, figures)
     if "lowtime" in kinds:

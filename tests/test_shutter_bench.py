@@ -182,6 +182,104 @@ def test_bisect_without_a_crossing_fails(crossing, message):
         shutter.bisect(-0.5e-9, 0.5e-9, 4, lambda value: (value > crossing, value), True)
 
 
+def test_narrow_halves_towards_the_edge():
+    assert shutter.narrow(0.0, 1.0, 10, lambda value: value >= 0.3) == pytest.approx(0.3, abs=1e-3)
+    assert shutter.narrow(0.0, 1.0, 1, lambda value: value >= 0.3) == 0.25
+
+
+def test_runt_is_a_ck_over_ten_percent_without_a_full_pulse():
+    least = 0.44e-9
+    full = shutter.Pulse("partial", 1e-9, 3e-9, rise=1.4e-9, fall=1.84e-9, top=VDD, high=1.5e-9)
+    short = shutter.Pulse("partial", 1e-9, 3e-9, rise=1.4e-9, fall=1.8399e-9, top=VDD, high=1.5e-9)
+    low = shutter.Pulse("partial", 1e-9, 3e-9, rise=1.4e-9, fall=1.6e-9, top=0.7)
+    miss = shutter.Pulse("miss", 1e-9, 3e-9, top=0.05)
+    assert [shutter.runt(found, VDD, least) for found in (full, short, low, miss)] == [False, True, True, False]
+
+
+class Stub:
+    """Bench whose CK outcome follows the SHUT lead: runts between two leads on the miss side of SHUT falling."""
+
+    def __init__(self, inner, outer):
+        self.vdd, self.inner, self.outer, self.leads = VDD, inner, outer, []
+        self.runs = self
+
+    def note(self, *items):
+        pass
+
+    def shut(self, rising, lead):
+        return lead
+
+    def single(self, kind, name, sources, loads, width, tran):
+        lead = sources["shut"]
+        self.leads.append(lead)
+        return outcome(lead, self.inner, self.outer)
+
+
+def outcome(lead, inner, outer):
+    if lead < inner:
+        return shutter.Pulse("count", 1e-9, 3e-9, rise=1.4e-9, fall=3.3e-9, top=VDD, high=1.5e-9)
+    if lead < outer:
+        return shutter.Pulse("partial", 1e-9, 3e-9, rise=1.4e-9, fall=1.6e-9, top=VDD, high=1.5e-9)
+    return shutter.Pulse("miss", 1e-9, 3e-9, top=0.0)
+
+
+def edge_with(trials, name="fall", balance=40e-12):
+    found = shutter.Edge.__new__(shutter.Edge)
+    found.name, found.balance, found.trials = name, balance, trials
+    return found
+
+
+def test_runt_span_of_a_cut_pulse():
+    inner, outer = 40.3e-12, 50.2e-12
+    leads = [40e-12 + 1e-15, 40.5e-12, 45e-12, 60e-12, 20e-12]
+    trials = [(lead, outcome(lead, inner, outer)) for lead in leads]
+    stub = Stub(inner, outer)
+    span = shutter.runt_span(stub, edge_with(trials), ["cload"], 0.44e-9)
+    # each end halved 8 times: (60 - 45) ps / 256 and (40.5 - 40.001) ps / 256
+    assert span == pytest.approx(outer - inner, abs=15e-12 / 256 + 0.5e-12 / 256)
+    assert len(stub.leads) == 2 * shutter.RUNT
+    assert all(lead > 40e-12 for lead in stub.leads)
+
+
+def test_runt_span_without_runts_is_zero_and_runs_nothing():
+    trials = [(lead, outcome(lead, 0, 41e-12)) for lead in (45e-12, 42e-12, 30e-12)]
+    stub = Stub(0, 41e-12)
+    assert shutter.runt_span(stub, edge_with(trials), [], 0.44e-9) == 0.0
+    assert stub.leads == []
+
+
+def test_runt_span_without_a_clean_miss_beyond_fails():
+    trials = [(lead, outcome(lead, 40.3e-12, 1.0)) for lead in (40.5e-12, 45e-12)]
+    with pytest.raises(shutter.BenchError, match="no clean miss beyond the runts"):
+        shutter.runt_span(Stub(40.3e-12, 1.0), edge_with(trials), [], 0.44e-9)
+
+
+def test_runt_span_looks_below_the_balance_for_shut_rising():
+    trials = [(lead, outcome(-lead, -39.7e-12, -30e-12)) for lead in (30e-12, 39e-12, 41e-12)]
+    stub = Stub(-39.7e-12, -30e-12)
+    stub.single = lambda kind, name, sources, loads, width, tran: outcome(-sources["shut"], -39.7e-12, -30e-12)
+    span = shutter.runt_span(stub, edge_with(trials, "rise"), [], 0.44e-9)
+    assert span == pytest.approx(9.7e-12, abs=0.1e-12)
+
+
+def test_late_window_leaves_the_runt_span_out():
+    slow, fast = Chain("rise", 110e-12, 10e-12), Chain("fall", 90e-12, 30e-12)
+    fast.span = 5e-12
+    least = slow.least_width(0.4e-9)
+    assert shutter.late_window([slow, fast], least, 0.4e-9) == pytest.approx(slow.window(least, 0.4e-9))
+    assert shutter.late_window([fast, slow], least, 0.4e-9) == pytest.approx(slow.window(least, 0.4e-9))
+    assert fast.window(least, 0.4e-9) > 5e-12
+
+
+def test_hits_cut_a_short_low_time_to_a_dip():
+    train = shutter.hits(VDD, [1e-9, 1e-9], [0.05e-9])
+    times = [at for at, _ in train]
+    assert times == sorted(times) and len(set(times)) == len(times)
+    assert min(volts for at, volts in train if 1.5e-9 < at < 2e-9) == pytest.approx(VDD / 2)
+    wide = shutter.hits(VDD, [1e-9, 1e-9], [0.3e-9])
+    assert [round(at * 1e12, 6) for at, _ in wide] == [0, 650, 750, 1650, 1750, 1950, 2050, 2950, 3050]
+
+
 # ----------------------------------------------------------------------------
 # Waveforms and pulses
 # ----------------------------------------------------------------------------

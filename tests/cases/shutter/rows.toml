@@ -11,12 +11,7 @@
 
 [[bench]]
 name    = "ref_shutter"
-command = "build/venv/bin/python benches/shutter.py sg13g2_lgcp_1 --pins CLK,GATE,GCLK --buffer sg13g2_buf_4 --kinds balance,width,lowtime,powerup --width 2 --jobs 2"
-cell    = ["sg13g2_lgcp_1", "sg13g2_buf_4", "garc_cnt16_csel"]
-
-[[bench]]
-name    = "ref_sweep"
-command = "build/venv/bin/python benches/shutter.py sg13g2_lgcp_1 --pins CLK,GATE,GCLK --buffer sg13g2_buf_4 --kinds sweep --width 1.6 --jobs 2"
+command = "build/venv/bin/python benches/shutter.py sg13g2_lgcp_1 --pins CLK,GATE,GCLK --buffer sg13g2_buf_4 --width 2 --jobs 2"
 cell    = ["sg13g2_lgcp_1", "sg13g2_buf_4", "garc_cnt16_csel"]
 
 # ----------------------------------------------------------------------------
@@ -38,6 +33,14 @@ min     = 3
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
 about   = "bisection points that enter the fit of tau and T0"
+
+[[spec]]
+name    = "ref_fit_residual"
+figure  = "ref_shutter.fit_residual_rise_tau"
+max     = 0.2
+corners = ["ss"]
+reason  = "the reference is compared with the hit latch at ss only"
+about   = "greatest distance of a fitted point from the fit, in tau"
 
 [[spec]]
 name    = "ref_fitted_error"
@@ -73,7 +76,7 @@ about   = "Q or CK off 0 after power-up with HIT high and RST_N released after H
 
 [[spec]]
 name    = "ref_sweep_wrong"
-figure  = "ref_sweep.sweep_wrong"
+figure  = "ref_shutter.sweep_wrong"
 max     = 0
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
@@ -86,7 +89,7 @@ about   = "1 ps sweep points with a clean outcome on the wrong side of the balan
 [[spec]]
 name    = "ref_tau"
 figure  = "ref_shutter.tau_ps"
-max     = 1000
+max     = 200
 stretch = true
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
@@ -95,7 +98,7 @@ unit    = "ps"
 [[spec]]
 name    = "ref_t0"
 figure  = "ref_shutter.t0_rise_ps"
-max     = 1000
+max     = 100
 stretch = true
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
@@ -104,16 +107,25 @@ unit    = "ps"
 [[spec]]
 name    = "ref_min_width"
 figure  = "ref_shutter.min_width_ns"
-max     = 10
+max     = 2
 stretch = true
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
 unit    = "ns"
 
 [[spec]]
+name    = "ref_late_window"
+figure  = "ref_shutter.late_window_fs"
+max     = 10
+stretch = true
+corners = ["ss"]
+reason  = "the reference is compared with the hit latch at ss only"
+unit    = "fs"
+
+[[spec]]
 name    = "ref_window"
 figure  = "ref_shutter.window_fs"
-max     = 1e9
+max     = 20000
 stretch = true
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
@@ -122,7 +134,7 @@ unit    = "fs"
 [[spec]]
 name    = "ref_between"
 figure  = "ref_shutter.between_ms"
-min     = 0
+min     = 1
 stretch = true
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
@@ -131,7 +143,7 @@ unit    = "ms"
 [[spec]]
 name    = "ref_hit_ck_rise"
 figure  = "ref_shutter.hit_ck_rise_ns"
-max     = 10
+max     = 0.5
 stretch = true
 corners = ["ss"]
 reason  = "the reference is compared with the hit latch at ss only"
@@ -139,7 +151,7 @@ unit    = "ns"
 
 [[spec]]
 name    = "ref_sweep_partial"
-figure  = "ref_sweep.sweep_partial"
+figure  = "ref_shutter.sweep_partial"
 max     = 0
 stretch = true
 corners = ["ss"]

@@ -655,12 +655,13 @@ falls through 50 % after HIT does, and it is missed when CK stays under 10 %.
 Anything else is a runt. On the row, each Q must swing once between the
 10 % and 90 % bands for each count.
 
-The runs of one call are chosen by `--kinds`, and they are listed below.
+The runs of one call are chosen by `--kinds`, and all of them run by
+default. They are listed below.
 
 | Kind | Runs |
 |---|---|
 | `balance` | the row's CK load, then per SHUT edge a bisection of the SHUT lead over HIT in 28 halvings of -0.5 ns to 0.5 ns on that load, with a hit of 2 ns, the fit of tau and T0, the runt span, the minimum hit width, the window, the matrix figure and one row run at each fitted point |
-| `sweep` | per SHUT edge a coarse bisection of 11 halvings and then 40 runs in steps of 1 ps across the balance on the lumped load |
+| `sweep` | per SHUT edge a coarse bisection of 11 halvings and then 40 runs in steps of 1 ps across the balance on the lumped load, with hits of the minimum width |
 | `width` | row runs from 0xFFFF with SHUT high and hits of 0.5, 1 and 1.5 times the minimum width |
 | `lowtime` | per case a bisection of the HIT low time between two hits of the minimum width, from 0.1 ns to 1.1 ns in 10 halvings on the lumped load, and one row run at the greatest |
 | `powerup` | a row run in which VDD, HIT and SHUT ramp up together with RST_N low, HIT falls and RST_N is released after it |
@@ -672,7 +673,9 @@ the other lumped runs 1e-4 and 10 ps, and the row runs of `width`,
 `lowtime` and `powerup` 1e-3 and 50 ps. At the settings of the balance runs
 the extra delay of the reference grows by tau ln 2 with every halving down
 to a few 1e-18 s, and a row run at the same settings keeps the balance of
-the lumped load. Other tolerances moved the balance by up to 6e-13 s.
+the lumped load. Other tolerances moved the balance by up to 6e-13 s, and
+steps of 10 ps left a fitted point 91 ps off the fit and the pulse at the
+fitted point 0.50 tau off.
 
 Tau and T0 are fitted by least squares to extra delay = tau ln(T0 / d),
 where d is the distance of a counting trial from the balance and the extra
@@ -684,7 +687,7 @@ under 1 ps shows no late CK rise, and it is reported with `late_EDGE = 0`.
 A late decision can also cut a CK pulse that rose on time, as SHUT falling
 does on the reference. The runt span of an edge is therefore measured on the
 miss side of its balance, from the nearest SHUT lead that gives a runt to the
-farthest, each end found by 12 halvings between the bisection's own trials.
+farthest, each end found by 8 halvings between the bisection's own trials.
 A pulse that reached 90 % is a runt when it is narrower than the bit slice's
 least CK pulse.
 
@@ -692,41 +695,43 @@ The resolving time of a hit of width W is t_r = W - (rise delay - fall
 delay) - least pulse, with the HIT to CK delays of a hit with SHUT held high
 and the least high CK pulse of garc_cntbit_1 from the corner's Liberty,
 interpolated at the CK slew. The minimum hit width gives t_r = 10 tau on the
-edge that needs the widest hit. The window of an edge is T0 exp(-t_r / tau)
-plus its runt span, and the bench prints the greater of the two edges. The
-mean time between partial counts is 1 / (65536 x 1 MHz x 1 kHz x window).
+edge that needs the widest hit. The late-rise window of an edge is
+T0 exp(-t_r / tau), its window adds the runt span, and the bench prints the
+greater of the two edges. The mean time between partial counts is
+1 / (65536 x 1 MHz x 1 kHz x window).
 
 At each fitted point SHUT leads by the balance plus T0 exp(-t_r / tau) at
 the minimum width, so that CK should come late by the whole resolving time,
 and the far bit's CK pulse should equal the least pulse. The bench runs the
 row there and prints the error in units of tau. A T0 twice or half the right
 value moves the pulse by 0.69 tau, and a tau twice or half the right value
-by 5 tau or more, so the row of 0.35 tau catches each of them.
+by 5 tau or more, so the row limit of 0.35 tau catches each of them.
 
-The figures of the reference at ss are given below. All but the low times
-come from one call of the bench on the extracted netlists, whose command is
-given after the table, and the low times from a second call with
-`--kinds lowtime --least-width 1.558041159 --load 130.5366139`.
+The figures of the reference at ss are given below. They were printed by the
+bench row of `tests/cases/shutter/rows.toml` in `signoff run --only spec`
+with a configuration that includes that file and lists garc_cnt16_csel. A
+call by hand with the command after the table gave the same figures.
 
 | Figure | Name | Reference at ss |
 |---|---|---|
 | lumped CK load | `load_ff` | 130.5 fF (127.3 fF rising, 130.5 fF falling) |
 | HIT to CK rise and fall delay | `hit_ck_rise_ns`, `hit_ck_fall_ns` | 0.394 ns, 0.331 ns |
-| CK slew and least CK pulse | `ck_slew_ns`, `least_pulse_ns` | 0.219 ns, 0.441 ns |
-| balance, SHUT rising and falling | `balance_EDGE_ps` | 80.775 ps, 42.712 ps of lead over HIT |
+| CK slew, least high and low CK pulse | `ck_slew_ns`, `least_pulse_ns`, `least_low_ns` | 0.219 ns, 0.441 ns, 0.401 ns |
+| balance, SHUT rising and falling | `balance_EDGE_ps` | 80.775 ps and 42.712 ps of lead over HIT |
 | final bracket | `bracket_EDGE_fs` | 0.0037 fs |
-| tau and T0, SHUT rising | `tau_rise_ps`, `t0_rise_ps` | 105.5 ps, 19.4 ps (6 points, 4.4 ps greatest residual) |
+| tau and T0, SHUT rising | `tau_rise_ps`, `t0_rise_ps` | 105.5 ps, 19.4 ps |
+| points of the fit and greatest residual | `fit_points_rise`, `fit_residual_rise_tau` | 6, 0.042 tau |
 | late CK rise, SHUT falling | `late_fall` | none (fitted tau 0.044 ps) |
-| runt span, SHUT rising and falling | `runt_span_EDGE_fs` | 0.0084 fs, 9943 fs |
+| runt span, SHUT rising and falling | `runt_span_EDGE_fs` | 0.0084 fs, 9971 fs |
 | minimum hit width | `min_width_ns` | 1.558 ns |
-| window at the minimum width, and at 2 ns | `window_fs` | 9943 fs, the runt span of SHUT falling, in both |
-| late-rise window of SHUT rising at the minimum width | | 0.88 fs (19.4 ps x exp(-10)) |
-| time between partial counts | `between_ms` | 1.53 ms |
-| pulse error at the fitted point of SHUT rising | `fitted_error_tau` | 0.103 tau (0.430 ns against 0.441 ns) |
-| 1 ps sweep | `sweep_partial_EDGE`, `sweep_wrong` | 0 and 10 runts of 40 points, none on the wrong side |
-| hit widths from 0.78 ns to 2.34 ns | `width_wrong` | every Q swung once at each |
-| least low time, SHUT held, rising, falling | `lowtime_CASE_ns` | 0.382 ns, 0.157 ns, 0.524 ns |
-| row run at 0.524 ns, SHUT falling | `lowtime_row_wrong` | 0 |
+| late-rise window at 1.558 ns and at 2 ns | `late_window_fs`, `late_window_at_width_fs` | 0.881 fs, 0.0133 fs |
+| window at 1.558 ns and at 2 ns | `window_fs`, `window_at_width_fs` | 9971 fs in both |
+| time between partial counts at both widths | `between_ms`, `between_at_width_ms` | 1.53 ms |
+| pulse at the fitted point of SHUT rising | `fitted_rise_pulse_ns`, `fitted_error_tau` | 0.430 ns, 0.103 tau under the least pulse |
+| 1 ps sweep, runts and wrong sides | `sweep_partial_EDGE`, `sweep_wrong` | 0 and 10 of 40 points each, 0 |
+| hit widths of 0.78 ns, 1.56 ns and 2.34 ns | `width_wrong`, `width_least_counted_ns` | 0, every Q swung once at all three |
+| least low time, SHUT held, rising, falling | `lowtime_CASE_ns` | 0.382 ns, 0.157 ns, 0.525 ns |
+| row run at 0.525 ns, SHUT falling | `lowtime_row_wrong` | 0 |
 | power-up | `powerup_wrong` | 0 |
 
 ```
@@ -741,19 +746,21 @@ names the kit, such as one holding `kind = "cells"`, `kit = "ihp-sg13g2"`
 and an empty `[library]` cell list, followed by `sg13g2_lgcp_1
 sg13g2_buf_4`. Under signoff the bench is a `[[bench]]` command whose `cell`
 lists the gate, the buffer and garc_cnt16_csel, so that `$SIGNOFF_NETLIST`
-holds all three. The rows proposed for the reference are kept in
-`tests/cases/shutter/rows.toml`.
+holds all three. Its rows name `corners = ["ss"]`, and signoff then runs the
+bench at ss alone.
 
 The reference's partial counts come from SHUT falling. When SHUT falls up to
-about 10 ps before its balance, the latch passes the falling level too late,
-CK rises on time and the latch then cuts it short. The 1 ps sweep at 1.6 ns
+about 10 ps ahead of its balance, the latch passes the falling level too
+late, CK rises on time and the latch then cuts it short. The 1 ps sweep
 gives runts at 10 points from 43 ps to 52 ps of lead. This span does not
-shrink with the hit width. The late-rise window of SHUT rising is 0.88 fs at
-the minimum width.
+shrink with the hit width, so the reference's window is 9971 fs at any hit
+of the minimum width or wider, against 0.881 fs for the late rises of SHUT
+rising.
 
 Four row runs at the points that a T0 twice or half the fitted value, or a
-tau twice or half, would choose gave the pulse errors below (by hand with
-the bench's functions, not a kind of the bench).
+tau twice or half, would choose gave the pulse errors below. They were run
+by hand with the bench's functions on the fit of a call by hand with a
+runt span of 12 halvings, whose balance, tau and T0 match the table above.
 
 | Fit | SHUT lead past the balance | CK pulse | Error |
 |---|---|---|---|
@@ -761,20 +768,23 @@ the bench's functions, not a kind of the bench).
 | T0 x 2 | 1.76 fs | 0.506 ns | +0.61 tau |
 | T0 / 2 | 0.44 fs | 0.342 ns, a runt | -0.94 tau |
 | tau x 2 | 130.8 fs | 0.973 ns | +5.0 tau |
-| tau / 2 | 4e-20 s | none | |
+| tau / 2 | 4e-20 s | none, a miss | |
 
-The ngspice runs of the reference at ss, in the call above on 4 workers, are
-given below (197.6 s of wall time, 5.6 core-minutes in all).
+The ngspice runs of the reference at ss in the sign-off run, on 2 workers,
+are given below (262 s of wall time, 6.5 core-minutes in all). This alone
+exceeds the budget row of 6 core-minutes for the reference at ss and the hit
+latch at tt and ss together. The call by hand on 4 workers took 205 s of wall
+time and 5.8 core-minutes.
 
 | Kind | ngspice runs | CPU time |
 |---|---|---|
-| load | 1 | 15.5 s |
-| balance | 109 | 115.9 s |
-| fitted | 1 | 36.2 s |
-| sweep | 106 | 69.3 s |
-| width | 3 | 49.8 s |
-| lowtime (second call) | 37 | 45.2 s |
-| powerup | 1 | 5.8 s |
+| load | 1 | 17.2 s |
+| balance | 93 | 115.3 s |
+| fitted | 1 | 46.2 s |
+| sweep | 106 | 90.4 s |
+| width | 3 | 53.6 s |
+| lowtime | 37 | 58.4 s |
+| powerup | 1 | 7.9 s |
 
 ## 7 Routed block and use in OpenROAD-flow-scripts
 
