@@ -574,3 +574,31 @@ and the faults cut_carry_strength and cut_carry_strength_upper (caught by
 logic) and tie_carry_strength (caught by the row cnt8_carry_wrong, with 3 of
 5 carry runs wrong at each corner).
 
+
+10 Cases found while building the shutter bench
+===============================================
+
+The shutter bench (benches/shutter.py) was built before the hit latch and
+proved on the reference, sg13g2_lgcp_1 driving the extracted 16-bit row
+through sg13g2_buf_4, at ss (README, section 6.5, gives the command and every
+figure). Two cases change what the hit latch is held to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - F1
+     - The window T0 exp(-t_r / tau) of the plan counts only SHUT times at which CK rises late. On the reference at ss SHUT rising gives tau = 105.5 ps and T0 = 19.4 ps, a window of 0.88 fs at the hit width of 1.558 ns that gives t_r = 10 tau. SHUT falling inside the aperture instead cuts CK short into runts over a span of 9971 fs, which does not shrink with the hit width. The 1 ps sweep found 10 runts on that edge. The partial counts of the reference come from this span, so a hit latch held to the late-rise window alone could be compared on the wrong figure.
+     - Serious
+     - The bench prints both the late-rise window and the runt span of each edge, bisected in 8 halvings, and their sum as the window. The hit latch is to be held to both figures and to its HIT to CK delay, against the reference run again at the hit latch's own minimum hit width. Its spec rows are written with the cell.
+     - The rows of the shutter bench for the hit latch and the reference (tests/cases/shutter/rows.toml holds those of the reference), and review:C1 in signoff/pending.
+   * - F2
+     - The bench on the reference alone at ss takes 242 ngspice runs and about 5.8 core-minutes, the whole budget row of the hit-latch benches, which also holds the hit latch at tt and ss.
+     - Minor
+     - None yet. The bisections need a relative tolerance of 1e-6 and steps of at most 5 ps to keep the full row's balance point, and the sweep and the runt halvings take most of the rest.
+     - Stage time printed by CI once the rows are in signoff/slices.toml, and the pending row budget:hitlatch_benches.
