@@ -22,9 +22,11 @@ def sample(corner, seed, root):
     """One mismatch draw: the balance of lb, the switching point of g and CK at the balance."""
     folder = pathlib.Path(root) / f"mc_{corner.name}_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit() + f"set rndseed={seed}\n")
+    # The seed goes into the deck, because set rndseed in .spiceinit leaves the draws random.
+    (folder / ".spiceinit").write_text(spice.spiceinit())
     text = r3_hang.deck(corner, 0).replace(f"mos_{corner.process}\n", f"mos_{corner.process}_mismatch\n", 1)
-    if f"mos_{corner.process}_mismatch" not in text:
+    text = text.replace("\nvvdd ", f"\n.option seed={seed}\nvvdd ", 1)
+    if f"mos_{corner.process}_mismatch" not in text or f".option seed={seed}" not in text:
         raise SystemExit("the mismatch library did not go into the deck")
     (folder / "deck.sp").write_text(text)
     env = {**os.environ, "SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}

@@ -80,3 +80,20 @@ rows = [r3_hang.measure(spice.Corner(name, process, 1.08, temp), 0, "../../../bu
                                     ("fscold", "fs", -40), ("sscold", "ss", -40)]]
 json.dump(rows, open("r3_results/hang_extra.json", "w"), indent=1)
 SCRIPT
+
+# ----------------------------------------------------------------------------
+# Shutter bisections on single mismatch draws
+# ----------------------------------------------------------------------------
+
+for seed in 147 51; do
+    for edge in rise fall; do
+        $PYTHON r3_mcshutter.py --seed $seed --edge $edge --runs $RUNS/mcs \
+            --out $OUT/mcshutter_ss_${seed}_$edge.json > $OUT/mcshutter_ss_${seed}_$edge.log 2>&1 &
+    done
+    wait
+done
+for seed in 1 2 3 4; do
+    $PYTHON r3_mcshutter.py --seed $seed --edge fall --runs $RUNS/mcs \
+        --out $OUT/mcshutter_ss_${seed}_fall.json > $OUT/mcshutter_ss_${seed}_fall.log 2>&1 &
+done
+wait

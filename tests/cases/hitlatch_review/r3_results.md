@@ -14,9 +14,10 @@ the closed latch, its mismatch spread, the reference's runt span and the
 power-up with SHUT at either level. r3_run.sh lists every command, and the
 outputs are in r3_results/.
 
-About 806 ngspice processes were run, one thread each and at most four at once.
-The transient runs record 849 s of CPU time. The 400 mismatch draws and the 9 DC
-sweeps took about 430 s more, as timed by the shell.
+About 1060 ngspice processes were run, one thread each and at most four at once.
+The transient runs record 849 s of CPU time. The 400 mismatch draws, the 9 DC
+sweeps and the 256 transients on mismatch draws took about 600 s more, as
+timed by the shell.
 
 ## 2 Shutter window against the reference
 
@@ -67,12 +68,32 @@ Outside the plan's corners the margin at 1.08 V falls to 20.6 mV at ss and
 -40 C, 27.2 mV at sf and 28.7 mV at fs at -40 C (hang_extra.json).
 
 With the kit's mismatch libraries (mos_ss_mismatch, mos_tt_mismatch) and 200
-draws at fixed seeds 1 to 200, the margin is as follows.
+draws at fixed seeds 1 to 200 (set with .option seed in the deck), the margin
+is as follows.
 
 | Corner | Mean | Sigma | Least | Mean over sigma | Draws with CK above VDD/10 at the balance |
 |--------|------|-------|-------|-----------------|--------------------------------------------|
-| ss | 38.8 mV | 12.5 mV | -2.0 mV | 3.1 | 1 of 200 |
-| tt | 43.3 mV | 11.4 mV | 14.1 mV | 3.8 | 0 of 200 |
+| ss | 39.1 mV | 12.3 mV | 5.2 mV | 3.2 | 1 of 200 (seed 147, CK at 0.72 VDD) |
+| tt | 44.3 mV | 12.5 mV | 9.2 mV | 3.5 | 0 of 200 |
+
+The DC margin understates the hazard. Both SHUT edges were bisected in 30
+steps on single mismatch draws at ss (r3_mcshutter.py, lumped load, 2 ns hit).
+On SHUT rise no draw gave a runt. On SHUT fall the latch hangs with CK rising,
+and CK is cut when the latch resolves to a miss, which is the start-and-cut
+runt that the proposal sets out to exclude.
+
+| Seed | DC margin | SHUT fall: misses with CK above VDD/10 | Highest CK on a miss |
+|------|-----------|-----------------------------------------|----------------------|
+| 1    | not picked | 0 of 32 | 0.002 VDD |
+| 2    | not picked | 8 of 32 | 0.247 VDD |
+| 3    | not picked | 0 of 32 | 0.002 VDD |
+| 4    | not picked | 0 of 32 | 0.002 VDD |
+| 51   | 11.5 mV    | 11 of 32 | 0.980 VDD |
+| 147  | 5.2 mV     | 7 of 32 | 1.007 VDD |
+
+For seed 51 CK passes VDD/10 from between 0.81 ps and 0.078 ps before the
+balance of SHUT fall, so its runt span is of the order of the reference's
+0.465 ps. Seeds 1 to 4 were taken in order, and one of the four gives runts.
 
 In the transient at the HIT-gap balance of SHUT rise (153.27 ps at ss) lb hangs
 at 0.56 V for about 500 ps, g peaks at 0.34 V and CK stays at 0 V until the
@@ -120,8 +141,8 @@ row were not run.
 
 The proposal was simulated at ss and tt on the lumped 128.6 fF load and on the
 extracted 16-bit row, beside sg13g2_lgcp_1 with sg13g2_buf_4. Both SHUT edges
-were bisected to their balance, the closed latch was swept in DC and in 200
-mismatch draws per corner, the least HIT low time was bracketed by pairs on the
+were bisected to their balance, also on six mismatch draws at ss, the closed
+latch was swept in DC and in 200 mismatch draws per corner, the least HIT low time was bracketed by pairs on the
 row, and the power-up was run with SHUT at either level. The cases that fail
 are listed below.
 
@@ -135,16 +156,18 @@ are listed below.
      - Fix adopted
      - Covered by
    * - K1
-     - The margin of the hanging latch over the switching point of g is
-       38.8 mV with a sigma of 12.5 mV at ss (3.1 sigma). One draw in 200
-       lets CK rise above VDD/10 while the latch hangs, which brings back
-       the start-and-cut runt. At ss and -40 C the margin without mismatch
-       is 20.6 mV.
+     - With local mismatch the latch hangs with CK rising on SHUT fall and
+       CK is cut when it resolves to a miss. At ss one of four draws taken
+       in order (seed 2) and both draws of least DC margin (seeds 51 and
+       147) give runts, up to 0.98 VDD over a SHUT span of the order of
+       0.5 ps. The DC margin over the switching point of g is 39.1 mV with
+       a sigma of 12.3 mV (3.2 sigma).
      - Serious
-     - Skew g towards its NMOS and enlarge g and the forward inverter, so
-       that the margin reaches five sigma at ss and tt.
-     - r3_mismatch.py with 1000 draws at ss and tt, least margin above 0 and
-       mean over sigma of 5 or more
+     - Lower the switching point of g well below the hang level (N-heavy g,
+       larger g and forward inverter) or gate CK from a stage that cannot
+       respond to a hanging lb, and recheck both edges on mismatch draws.
+     - r3_mcshutter.py on 50 or more draws at ss and tt, both SHUT edges,
+       no miss with CK above VDD/10, and r3_mismatch.py with 1000 draws
    * - K2
      - The cell is not drawn. The estimate of 20 to 23 sites at the kit's
        density, or 31 sites at the density of garc_cntbit_1, lies at or over
@@ -175,6 +198,6 @@ are listed below.
 
 The cases that pass are the window and both delays against the reference at
 ss and tt, the hanging latch without mismatch at ss and tt, the absence of
-runts on the miss side of both balances, the hang at the HIT-gap balance, the
+runts on the miss side of both balances without mismatch, the hang at the HIT-gap balance, the
 full-row count at the fitted point, the power-up with SHUT at either level and
 the gaps with SHUT changing during the first hit.
