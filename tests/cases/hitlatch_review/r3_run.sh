@@ -92,7 +92,7 @@ for seed in 147 51; do
     done
     wait
 done
-for seed in 1 2 3 4; do
+for seed in 1 2 3 4 5 6 7 8 9 10 11 12; do
     $PYTHON r3_mcshutter.py --seed $seed --edge fall --runs $RUNS/mcs \
         --out $OUT/mcshutter_ss_${seed}_fall.json > $OUT/mcshutter_ss_${seed}_fall.log 2>&1 &
 done

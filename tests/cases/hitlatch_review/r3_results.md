@@ -14,9 +14,9 @@ the closed latch, its mismatch spread, the reference's runt span and the
 power-up with SHUT at either level. r3_run.sh lists every command, and the
 outputs are in r3_results/.
 
-About 1060 ngspice processes were run, one thread each and at most four at once.
+About 1320 ngspice processes were run, one thread each and at most four at once.
 The transient runs record 849 s of CPU time. The 400 mismatch draws, the 9 DC
-sweeps and the 256 transients on mismatch draws took about 600 s more, as
+sweeps and the 512 transients on mismatch draws took about 900 s more, as
 timed by the shell.
 
 ## 2 Shutter window against the reference
@@ -78,22 +78,33 @@ is as follows.
 
 The DC margin understates the hazard. Both SHUT edges were bisected in 30
 steps on single mismatch draws at ss (r3_mcshutter.py, lumped load, 2 ns hit).
-On SHUT rise no draw gave a runt. On SHUT fall the latch hangs with CK rising,
+SHUT rise was run on seeds 51 and 147 only and gave no runt. On SHUT fall the
+latch hangs with CK rising,
 and CK is cut when the latch resolves to a miss, which is the start-and-cut
 runt that the proposal sets out to exclude.
 
 | Seed | DC margin | SHUT fall: misses with CK above VDD/10 | Highest CK on a miss |
 |------|-----------|-----------------------------------------|----------------------|
-| 1    | not picked | 0 of 32 | 0.002 VDD |
-| 2    | not picked | 8 of 32 | 0.247 VDD |
-| 3    | not picked | 0 of 32 | 0.002 VDD |
-| 4    | not picked | 0 of 32 | 0.002 VDD |
-| 51   | 11.5 mV    | 11 of 32 | 0.980 VDD |
-| 147  | 5.2 mV     | 7 of 32 | 1.007 VDD |
+| 1    | 31.7 mV | 0 of 32 | 0.002 VDD |
+| 2    | 21.4 mV | 8 of 32 | 0.247 VDD |
+| 3    | 32.8 mV | 0 of 32 | 0.002 VDD |
+| 4    | 42.7 mV | 0 of 32 | 0.002 VDD |
+| 5    | 43.8 mV | 0 of 32 | 0.001 VDD |
+| 6    | 34.5 mV | 0 of 32 | 0.002 VDD |
+| 7    | 39.0 mV | 0 of 32 | 0.001 VDD |
+| 8    | 24.6 mV | 0 of 32 | 0.091 VDD |
+| 9    | 31.3 mV | 0 of 32 | 0.003 VDD |
+| 10   | 52.9 mV | 0 of 32 | 0.001 VDD |
+| 11   | 45.4 mV | 1 of 32 | 0.417 VDD |
+| 12   | 36.6 mV | 0 of 32 | 0.001 VDD |
+| 51   | 11.5 mV | 11 of 32 | 0.980 VDD |
+| 147  | 5.2 mV | 7 of 32 | 1.007 VDD |
 
 For seed 51 CK passes VDD/10 from between 0.81 ps and 0.078 ps before the
 balance of SHUT fall, so its runt span is of the order of the reference's
-0.465 ps. Seeds 1 to 4 were taken in order, and one of the four gives runts.
+0.465 ps. Seeds 1 to 12 were taken in order, and two of the twelve (seeds 2 and 11)
+give runts above VDD/10. Seed 11 has a DC margin of 45.4 mV, so the DC margin
+does not predict the runt. Seeds 51 and 147 were picked for the least DC margin.
 
 In the transient at the HIT-gap balance of SHUT rise (153.27 ps at ss) lb hangs
 at 0.56 V for about 500 ps, g peaks at 0.34 V and CK stays at 0 V until the
@@ -141,7 +152,7 @@ row were not run.
 
 The proposal was simulated at ss and tt on the lumped 128.6 fF load and on the
 extracted 16-bit row, beside sg13g2_lgcp_1 with sg13g2_buf_4. Both SHUT edges
-were bisected to their balance, also on six mismatch draws at ss, the closed
+were bisected to their balance, also on fourteen mismatch draws at ss, the closed
 latch was swept in DC and in 200 mismatch draws per corner, the least HIT low time was bracketed by pairs on the
 row, and the power-up was run with SHUT at either level. The cases that fail
 are listed below.
@@ -157,9 +168,9 @@ are listed below.
      - Covered by
    * - K1
      - With local mismatch the latch hangs with CK rising on SHUT fall and
-       CK is cut when it resolves to a miss. At ss one of four draws taken
-       in order (seed 2) and both draws of least DC margin (seeds 51 and
-       147) give runts, up to 0.98 VDD over a SHUT span of the order of
+       CK is cut when it resolves to a miss. At ss two of twelve draws taken
+       in order (seeds 2 and 11) and both draws of least DC margin (seeds 51
+       and 147) give runts, up to 0.98 VDD over a SHUT span of the order of
        0.5 ps. The DC margin over the switching point of g is 39.1 mV with
        a sigma of 12.3 mV (3.2 sigma).
      - Serious
