@@ -79,9 +79,8 @@ is as follows.
 The DC margin understates the hazard. Both SHUT edges were bisected in 30
 steps on single mismatch draws at ss (r3_mcshutter.py, lumped load, 2 ns hit).
 SHUT rise was run on seeds 51 and 147 only and gave no runt. On SHUT fall the
-latch hangs with CK rising,
-and CK is cut when the latch resolves to a miss, which is the start-and-cut
-runt that the proposal sets out to exclude.
+latch hangs with CK rising, and CK is cut when the latch resolves to a miss,
+which is the start-and-cut runt that the proposal sets out to exclude.
 
 | Seed | DC margin | SHUT fall: misses with CK above VDD/10 | Highest CK on a miss |
 |------|-----------|-----------------------------------------|----------------------|
