@@ -151,9 +151,10 @@ row were not run.
 
 The proposal was simulated at ss and tt on the lumped 128.6 fF load and on the
 extracted 16-bit row, beside sg13g2_lgcp_1 with sg13g2_buf_4. Both SHUT edges
-were bisected to their balance, also on fourteen mismatch draws at ss, the closed
-latch was swept in DC and in 200 mismatch draws per corner, the least HIT low time was bracketed by pairs on the
-row, and the power-up was run with SHUT at either level. The cases that fail
+were bisected to their balance, also on fourteen mismatch draws at ss. The
+closed latch was swept in DC and in 200 mismatch draws per corner, the least
+HIT low time was bracketed by pairs on the row, and the power-up was run with
+SHUT at either level. The cases that fail
 are listed below.
 
 .. list-table::
@@ -208,6 +209,6 @@ are listed below.
 
 The cases that pass are the window and both delays against the reference at
 ss and tt, the hanging latch without mismatch at ss and tt, the absence of
-runts on the miss side of both balances without mismatch, the hang at the HIT-gap balance, the
-full-row count at the fitted point, the power-up with SHUT at either level and
+runts on the miss side of both balances without mismatch, the hang at the
+HIT-gap balance, the full-row count at the fitted point, the power-up with SHUT at either level and
 the gaps with SHUT changing during the first hit.
