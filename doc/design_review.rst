@@ -602,3 +602,70 @@ figure). Two cases change what the hit latch is held to.
      - Minor
      - None yet. The bisections need a relative tolerance of 1e-6 and steps of at most 5 ps to keep the full row's balance point, and the sweep and the runt halvings take most of the rest.
      - Stage time printed by CI once the rows are in signoff/slices.toml, and the pending row budget:hitlatch_benches.
+
+11 Review of the third hit-latch proposal
+=========================================
+
+The third proposal (tests/cases/hitlatch_review/proposal3.spice, its
+designer's figures in results3.md) holds SHUT in a clocked-inverter latch
+sized so that a hanging latch sits above the switching point of the inverter
+g that feeds the gate, so that CK can only rise late. CK = HIT · g through a
+NAND with a weak HIT pull-up, which delays the fall of CK on purpose, and a
+tapered inverter driver. It has 20 devices in 29 fingers. A fresh helper
+worked it through with about 1,320 ngspice runs at ss and tt, on the lumped
+load of 128.6 fF and on the extracted 16-bit row, beside sg13g2_lgcp_1 with
+sg13g2_buf_4. Both SHUT edges were bisected to their balance points, also on
+fourteen mismatch draws at ss with fixed seeds, the closed latch was swept in
+DC and over 200 mismatch draws at each corner, the least HIT low time was
+bracketed by pairs of hits on the row, and the power-up was run with SHUT at
+either level. The scripts, the commands (r3_run.sh) and the results are in
+tests/cases/hitlatch_review/ under the prefix r3.
+
+Without mismatch the proposal passes the comparison with the reference at ss
+and tt. At ss its HIT to CK delays are 223 ps rising and 309 ps falling
+against 390 ps and 324 ps, tau is 85 ps to 88 ps, its minimum hit width is
+1.2256 ns and its window there is 3.5e-3 ps, a mean time between partial
+counts of 4.4 s for the matrix. The reference's late-rise window at that
+width is 1.1e-2 ps, and with its runt span of 0.465 ps on SHUT falling its
+mean time is 0.032 s. The hanging latch sits 38.2 mV (ss) and 43.3 mV (tt)
+above the switching point of g with CK at 0 V, the full row counts once at
+the fitted point, the power-up clears with RST_N, and a SHUT change during a
+hit is written within 153 ps of HIT falling. The cases that fail are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix adopted
+     - Covered by
+   * - K1
+     - With local mismatch the latch can hang below the switching point of g. At ss two of twelve draws taken in order (seeds 2 and 11) and both draws of least DC margin (seeds 51 and 147) give CK runts of up to 0.98 VDD on SHUT falling, over a SHUT span of the order of 0.5 ps. The margin of the hang level over the switching point of g is 39.1 mV with a sigma of 12.3 mV (3.2 sigma).
+     - Serious
+     - To be designed: a switching point of g well below the hang level (an N-heavy g, a larger g and forward inverter), or CK gated from a stage that cannot respond to a hanging lb, then both edges checked again on mismatch draws.
+     - r3_mcshutter.py on 50 or more draws at ss and tt on both SHUT edges, with no miss that takes CK above VDD / 10, and r3_mismatch.py with 1000 draws.
+   * - K2
+     - The cell is not drawn. Its estimate of 20 to 23 sites at the kit's density, or 31 sites at the density of garc_cntbit_1, lies at or over the ceiling of 20 sites, and over 23 sites it breaks the 192.0 um of garc_cnt8_csel.
+     - Serious
+     - Draw the cell and cut gate columns until it fits 20 sites.
+     - The LEF width against 20 sites, and the spec row cnt8_length.
+   * - K3
+     - The least HIT low time with SHUT held is 470 ps to 478 ps at ss, against 300 ps to 330 ps for the reference, because the late CK fall takes from the CK low time that the bit slice needs (about 380 ps). A gap bisection on the lumped load cannot measure the held case.
+     - Minor
+     - State 478 ps in the datasheet, and judge the held gap by pairs of hits on the full row.
+     - Row-pair bisection of the held gap at ss, and review:C5.
+   * - K4
+     - The designer's comparison (bench3.py) fits late rises only, so the reference's runt span is left out of its window, and a proposal that makes runts would pass it.
+     - Minor
+     - The window of each gate adds the runt span between VDD / 10 and 0.9 VDD, as the shutter bench does (case F1).
+     - The rows of benches/shutter.py for the hit latch and the reference.
+
+Not reached: the headroom of each device at ss, full-row runs at the HIT-gap
+balance, gap bisections at tt, row pairs with SHUT changing during the first
+hit, kickback of SHUT into a hanging latch, the sensitivity to the HIT slew,
+the shift of the balance between the lumped load and the full row, mismatch
+runs at tt, and the reference under mismatch. The proposal needs a changed
+gate stage (K1) before it is drawn.

@@ -99,7 +99,7 @@ def test_resolved_means_ninety_percent_before_hit_falls():
 
 
 # ----------------------------------------------------------------------------
-# Window, minimum width and matrix by hand
+# Window, minimum width and matrix against worked figures
 # ----------------------------------------------------------------------------
 
 def test_resolving_time_and_least_width():
@@ -663,7 +663,8 @@ def test_header_must_set_the_corner_vdd(tmp_path, capsys, stand_in):
 
 @pytest.mark.ngspice
 def test_kit_gate_counts_and_misses_on_the_lumped_load(tmp_path):
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / KIT
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT must name the kit's folder"
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / KIT
     assert kit.exists(), f"the kit's netlist {kit} is missing"
     args = shutter.parser().parse_args([
         "sg13g2_lgcp_1", "--pins", "CLK,GATE,GCLK", "--buffer", "sg13g2_buf_4", "--row", "nokit_row4", "--bits", "4",

@@ -49,8 +49,12 @@ and 2 under its ceiling of 35 (section 4 gives how it is drawn). The hit latch
 garc_hitlatch_1 has its behavioural model and its `char.toml` in
 `cells/garc_hitlatch_1/`. Its first circuit was worked through with ngspice
 cases at ss and tt and failed (cases H1 to H7 of `doc/design_review.rst`), and
-so did a second one (cases J1 to J7). It has no schematic, layout or Liberty
-yet. The PFAL slices and the register garc_dbit_1 are not built yet. Each
+so did a second one (cases J1 to J7). A third circuit is kept in
+`tests/cases/hitlatch_review/proposal3.spice`, with its figures in
+`results3.md` there, and its review is recorded in section 11 of
+`doc/design_review.rst`. It has no schematic, layout or Liberty yet. The
+shutter bench that is to judge it against the kit's clock gate is described
+in section 6.5. The PFAL slices and the register garc_dbit_1 are not built yet. Each
 of these has a row in `signoff/pending`. The tiled counters built from the
 slices are described in section 6.
 
@@ -710,7 +714,7 @@ by 5 tau or more, so the row limit of 0.35 tau catches each of them.
 The figures of the reference at ss are given below. They were printed by the
 bench row of `tests/cases/shutter/rows.toml` in `signoff run --only spec`
 with a configuration that includes that file and lists garc_cnt16_csel. A
-call by hand with the command after the table gave the same figures.
+run of the command after the table, outside signoff, gave the same figures.
 
 | Figure | Name | Reference at ss |
 |---|---|---|
@@ -759,8 +763,8 @@ rising.
 
 Four row runs at the points that a T0 twice or half the fitted value, or a
 tau twice or half, would choose gave the pulse errors below. They were run
-by hand with the bench's functions on the fit of a call by hand with a
-runt span of 12 halvings, whose balance, tau and T0 match the table above.
+with the bench's functions, outside signoff, on the fit of a run of the
+command with a runt span of 12 halvings, whose balance, tau and T0 match the table above.
 
 | Fit | SHUT lead past the balance | CK pulse | Error |
 |---|---|---|---|
@@ -773,7 +777,7 @@ runt span of 12 halvings, whose balance, tau and T0 match the table above.
 The ngspice runs of the reference at ss in the sign-off run, on 2 workers,
 are given below (262 s of wall time, 6.5 core-minutes in all). This alone
 exceeds the budget row of 6 core-minutes for the reference at ss and the hit
-latch at tt and ss together. The call by hand on 4 workers took 205 s of wall
+latch at tt and ss together. The command run outside signoff on 4 workers took 205 s of wall
 time and 5.8 core-minutes.
 
 | Kind | ngspice runs | CPU time |
