@@ -22,6 +22,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from garc.char import CharError, liberty, spice  # noqa: E402
+from benches.counter import BenchError, logical_lines, number, preset_nets  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Stimulus, fit and matrix
@@ -58,10 +59,6 @@ TABLE  = "shutter.csv"
 BIT    = "garc_cntbit_1"
 SLICE  = "CK"
 SUPPLY = ("VDD", "VSS")
-
-
-class BenchError(Exception):
-    pass
 
 
 class Tran:
@@ -366,19 +363,6 @@ def least_pulses(path, slew):
 # Netlists
 # ----------------------------------------------------------------------------
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def subcircuits(paths):
     """{name in lower case: (path, ports, nets)} of every complete .subckt in the files."""
     found = {}
@@ -403,10 +387,6 @@ def subcircuits(paths):
 
 def row_ports(bits):
     return ["CK", "RST_N", *(f"Q[{bit}]" for bit in range(bits)), "VDD", "VSS"]
-
-
-def preset_nets(bits):
-    return [f"xbit{bit}_{net}" for bit in range(bits) for net in ("s", "x")]
 
 
 class Part:
@@ -478,16 +458,6 @@ def header_vdd(path):
 # ----------------------------------------------------------------------------
 # Settings
 # ----------------------------------------------------------------------------
-
-def number(value, what):
-    try:
-        found = float(value)
-    except (TypeError, ValueError) as error:
-        raise BenchError(f"{what} {value!r} is not a number") from error
-    if not math.isfinite(found):
-        raise BenchError(f"{what} {value!r} is not a number")
-    return found
-
 
 def listed(text, allowed, what):
     found = [word.strip() for word in text.split(",") if word.strip()]
