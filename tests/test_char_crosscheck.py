@@ -237,7 +237,7 @@ def test_missing_file_fails(tmp_path, capsys, missing, reason):
     code, out = run(argv, capsys)
     assert code == 1
     assert reason in out
-    assert "crosscheck: 8 comparisons, 8 fail" in out
+    assert "crosscheck: 11 comparisons, 11 fail" in out
     assert not (tmp_path / "runs").exists()
 
 
@@ -311,9 +311,9 @@ def test_bad_ngspice_output_fails(tmp_path, capsys, fake_ngspice, body, reason):
     install(body)
     code, out = run(["--netlists", str(netlists), "--runs", str(tmp_path / "runs")], capsys)
     assert code == 1
-    assert out.count("cannot run") == 8
+    assert out.count("cannot run") == 11
     assert reason in out
-    assert "crosscheck: 8 comparisons, 8 fail" in out
+    assert "crosscheck: 11 comparisons, 11 fail" in out
     assert (tmp_path / "runs" / "csprop_delay_tt" / ".spiceinit").read_text().startswith("set num_threads=1\n")
 
 
@@ -346,7 +346,7 @@ def test_bit_slice_checked_only_when_listed(tmp_path):
     without = [title for title, _ in crosscheck.checks(args)]
     args.config = ALL_CELLS
     every = [title for title, _ in crosscheck.checks(args)]
-    assert len(without) == 4 and len(every) == 8
+    assert len(without) == 4 and len(every) == 11
     assert not [title for title in without if crosscheck.BIT in title]
 
 
@@ -363,7 +363,7 @@ def test_command_passes_on_committed_files():
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     rows = [text for text in done.stdout.splitlines() if text.startswith("  garc_")]
-    count = 11 + 8 * (crosscheck.BIT in cells)
+    count = 11 + 14 * (crosscheck.BIT in cells)
     assert len(rows) == count
     assert all(" pass " in text or text.endswith(" pass") for text in rows)
     assert f"crosscheck: {count} comparisons, 0 fail" in done.stdout
@@ -660,3 +660,390 @@ def test_slowest_hold_just_either_side_of_each_limit_in_ngspice(tmp_path, schema
     args.netlists = schematic
     rows = crosscheck.check_constraint(args, corner, "hold", crosscheck.SLOWEST)
     assert [row.passed for row in rows] == passed
+
+
+# ----------------------------------------------------------------------------
+# Clock low width and recovery of the bit slice
+# ----------------------------------------------------------------------------
+
+LOW_WIDTH  = 0.340531      # ns, ss fall_constraint of CK's min_pulse_width at 0.0186 ns
+RECOVERY   = -0.0655625    # ns, ss recovery_rising of RST_N at 0.3294 ns on both pins
+
+WALK_LIBERTY = """\
+library (sample) {
+  nom_voltage : NOM_VOLTAGE;
+  nom_temperature : NOM_TEMPERATURE;
+  cell (garc_cntbit_1) {
+    pin (CK) {
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ("0.406781, 0.4595, 2.44964");
+        }
+        fall_constraint (pulse_3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          values ("LOW_WIDTH, 0.434937, 2.23036");
+        }
+      }
+    }
+    pin (RST_N) {
+      timing () {
+        related_pin : "CK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ("0.0186, 0.3294, 2.5074");
+          index_2 ("0.0186, 0.3294, 2.5074");
+          values ("-0.0248906, -0.185156, -0.569844", "0.0864063, RECOVERY, -0.4475", "1.18039, 1.11875, 0.511766");
+        }
+      }
+    }
+  }
+}
+"""
+
+
+def walk_setup(tmp_path, corner="ss", old="", new=""):
+    """Liberty folder with one corner's library of a sample bit slice, old replaced by new in it, and the
+    arguments of a check."""
+    corner = spice.corners(ROOT / "signoff" / "slices.limits.toml")[corner]
+    folder = tmp_path / "lib"
+    folder.mkdir(exist_ok=True)
+    values = {"LOW_WIDTH": str(LOW_WIDTH), "RECOVERY": str(RECOVERY),
+              "NOM_VOLTAGE": f"{corner.vdd:g}", "NOM_TEMPERATURE": f"{corner.temp:g}"}
+    assert old in WALK_LIBERTY
+    text = WALK_LIBERTY.replace(old, new) if old else WALK_LIBERTY
+    for name, value in values.items():
+        text = text.replace(name, value)
+    (folder / f"{corner.library}.lib").write_text(text)
+    args = type("Args", (), {"lib": folder, "netlists": tmp_path / "netlists",
+                             "benches": ROOT / "benches" / "crosscheck", "runs": tmp_path / "runs"})()
+    return corner, args
+
+
+def walk_levels(walked, switches, vdd=1.08, delays=None, **changes):
+    """Marker values of every copy from whether each judged copy switched, the far copies switching."""
+    marks = {}
+    for start in walked.starts:
+        q = crosscheck.walk_state(start)[1]
+        for role in ("far", "short", "long"):
+            done = role == "far" or switches[(role, start.name)]
+            level = (1 - q if done else q) * vdd
+            marks[f"{start.name}_{role}".upper()] = {"start": q * vdd, "due": level, "worst": level, "end": level}
+        marks[f"{start.name}_far".upper()]["delay"] = (delays or {}).get(start.name, 0.4e-9)
+    for key, values in changes.items():
+        marks[key.upper()].update(values)
+    return marks
+
+
+def judged(walked, written=LOW_WIDTH, marks=None, vdd=1.08):
+    gaps = crosscheck.walk_gaps(written, walked)
+    t_end = crosscheck.walk_end(walked, gaps)
+    return crosscheck.walk_marks(marks, walked, gaps, t_end, vdd, LOG)
+
+
+def every(walked, value=True):
+    return {(role, start.name): value for start in walked.starts for role in ("short", "long")}
+
+
+@pytest.mark.parametrize("written, past", [
+    (0.0401,  0.002005), (0.0399,  0.002), (-0.0401, 0.002005), (-0.0399, 0.002),
+    (0.3405,  0.017025), (0.0,     0.002),
+])
+def test_allowance_is_five_percent_or_two_ps(written, past):
+    assert crosscheck.allowance(written) == pytest.approx(past, abs=1e-9)
+    gaps = crosscheck.walk_gaps(written, crosscheck.RECOVERY)
+    assert gaps["long"] == pytest.approx(written + past, abs=1e-9)
+    assert gaps["short"] == pytest.approx(written - 0.02839, abs=1e-9)
+
+
+def test_short_copies_lie_a_resolution_and_12_ps_short():
+    pulse = ramp(crosscheck.LOW_WIDTH.slew)
+    assert crosscheck.LOW_WIDTH.far == pytest.approx(pulse + 2 * search.SPAN)
+    assert crosscheck.LOW_WIDTH.short == pytest.approx((pulse + search.SPAN - search.PULSE_LEAST) / 2 ** search.STEPS
+                                                      + 0.012, abs=1e-5)
+    assert crosscheck.RECOVERY.far == pytest.approx(ramp(crosscheck.RECOVERY.slew) + 2 * search.SPAN)
+    assert crosscheck.RECOVERY.short == pytest.approx(resolution(crosscheck.RECOVERY.slew) + 0.012, abs=1e-5)
+    assert crosscheck.ramp(0.3294) == pytest.approx(ramp(0.3294))
+
+
+@pytest.mark.parametrize("start, vector, q", [
+    (crosscheck.COUNT0,  (1, 1, 1), 0),
+    (crosscheck.CLEAR0,  (1, 1, 1), 0),
+    (crosscheck.COUNT1,  (1, 1, 1), 1),
+    (crosscheck.HELD,    (0, 1, 0), 0),
+    (crosscheck.CLEARED, (0, 1, 0), 0),
+])
+def test_walks_reach_their_start_states(start, vector, q):
+    assert crosscheck.walk_state(start) == (vector, q)
+
+
+def test_counting_walks_toggle_on_the_way():
+    counted = crosscheck.COUNT0._replace(moves=crosscheck.COUNT0.moves[:-1])
+    assert crosscheck.walk_state(counted)[1] == 1
+    counted = crosscheck.CLEARED._replace(moves=crosscheck.CLEARED.moves[:-1])
+    assert crosscheck.walk_state(counted) == ((0, 1, 1), 1)
+
+
+def test_walk_from_a_released_clear_fails():
+    with pytest.raises(CharError, match="powers up with RST_N high"):
+        crosscheck.walk_state(crosscheck.Start("odd", "odd", (0, 1, 1), ("CK",)))
+
+
+def test_low_width_copies_walk_then_pulse():
+    walked = crosscheck.LOW_WIDTH
+    gaps = crosscheck.walk_gaps(LOW_WIDTH, walked)
+    text = crosscheck.walk_copies(walked, gaps)
+    assert text.count("garc_cntbit_1") == 9
+    assert ("vck_count0_far ck_count0_far 0 pwl(0.000000e-9 0 1.984500e-9 0 2.015500e-9 {vdd} 2.984500e-9 {vdd} "
+            "3.015500e-9 0 3.984500e-9 0 4.015500e-9 {vdd} 4.984500e-9 {vdd} 5.015500e-9 0 6.015500e-9 0 "
+            "6.046500e-9 {vdd})") in text
+    assert "vrst_n_count0_long rst_n_count0_long 0 pwl(0.000000e-9 0 0.984500e-9 0 1.015500e-9 {vdd})" in text
+    assert "vck_clear0_short ck_clear0_short 0 pwl(0.000000e-9 {vdd} 4.984500e-9 {vdd} 5.015500e-9 0" in text
+    assert "vrst_n_clear0_short rst_n_clear0_short 0 pwl(0.000000e-9 0 3.984500e-9 0 4.015500e-9 {vdd})" in text
+    assert "vt_count1_long t_count1_long 0 pwl(0.000000e-9 {vdd})" in text
+    assert crosscheck.walk_end(walked, gaps) == pytest.approx(7.6)
+
+
+def test_recovery_copies_hold_the_clear_then_race():
+    walked = crosscheck.RECOVERY
+    text = crosscheck.walk_copies(walked, crosscheck.walk_gaps(RECOVERY, walked))
+    assert text.count("garc_cntbit_1") == 6
+    assert "vrst_n_held_far rst_n_held_far 0 pwl(0.000000e-9 0 5.176500e-9 0 5.725500e-9 {vdd})" in text
+    assert ("vrst_n_cleared_short rst_n_cleared_short 0 pwl(0.000000e-9 0 0.984500e-9 0 1.015500e-9 {vdd} "
+            "3.984500e-9 {vdd} 4.015500e-9 0 6.819453e-9 0 7.368453e-9 {vdd})") in text
+    assert text.count("0 6.725500e-9 0 7.274500e-9 {vdd})") == 6
+
+
+@pytest.mark.parametrize("walked, gap, reason", [
+    (crosscheck.LOW_WIDTH, 0.02,  "the CK edge at 5.0200 ns starts before"),
+    (crosscheck.RECOVERY,  3.2,   "the RST_N edge at 3.8000 ns starts before"),
+])
+def test_overlapping_edges_fail(walked, gap, reason):
+    with pytest.raises(CharError, match=reason):
+        crosscheck.walk_copies(walked, {"far": walked.far, "short": gap})
+
+
+def test_measures_time_each_copy_from_its_own_start():
+    walked = crosscheck.LOW_WIDTH
+    gaps = crosscheck.walk_gaps(LOW_WIDTH, walked)
+    lines = crosscheck.walk_measures(walked, gaps, 1.08, 7.6).splitlines()
+    assert "meas tran far_count0 trig at=6.031000e-9 targ v(q_count0_far) val=0.54 td=6.031000e-9 rise=1" in lines
+    assert "meas tran far_count1 trig at=6.031000e-9 targ v(q_count1_far) val=0.54 td=6.031000e-9 fall=1" in lines
+    assert "let from_count1_short = 5.324391e-9 + 1.1 * far_count1" in lines
+    assert "meas tran worst_count0_long min v(q_count0_long) from=$&from_count0_long to=7.6e-9" in lines
+    assert "meas tran worst_count1_long max v(q_count1_long) from=$&from_count1_long to=7.6e-9" in lines
+    assert "meas tran due_clear0_short find v(q_clear0_short) at=$&from_clear0_short" in lines
+    assert "meas tran start_clear0_short find v(q_clear0_short) at=4.984500e-9" in lines
+    lines = crosscheck.walk_measures(crosscheck.RECOVERY, crosscheck.walk_gaps(RECOVERY, crosscheck.RECOVERY),
+                                     1.08, 8.9).splitlines()
+    assert "let from_held_short = 7.000000e-9 + 1.1 * far_held" in lines
+    assert "meas tran start_held_far find v(q_held_far) at=5.176500e-9" in lines
+
+
+def test_constraint_that_holds_from_every_start_passes():
+    walked = crosscheck.LOW_WIDTH
+    switches = {**every(walked), ("short", "count0"): False}
+    rows = crosscheck.walk_rows("ss", walked, LOW_WIDTH, judged(walked, marks=walk_levels(walked, switches)))
+    assert [row.passed for row in rows] == [True, True]
+    assert rows[0].note == "every start switches" and rows[1].note == "fails from Q low by counting"
+    assert rows[0].check == pytest.approx(LOW_WIDTH + 0.05 * LOW_WIDTH)
+    assert rows[1].check == pytest.approx(LOW_WIDTH - 0.01614)
+    assert "CK low width fall_constraint, ss, slew 0.0186 ns, works at the Liberty value plus 5 % or 2 ps" \
+        in rows[0].figure
+    assert "fails 16.14 ps short of the Liberty value" in rows[1].figure
+
+
+@pytest.mark.parametrize("start", ["count0", "clear0", "count1"])
+def test_constraint_too_short_from_one_start_fails_past_it(start):
+    walked = crosscheck.LOW_WIDTH
+    switches = {**every(walked, False), ("long", "count0"): True, ("long", "clear0"): True,
+                ("long", "count1"): True, ("long", start): False}
+    rows = crosscheck.walk_rows("ss", walked, LOW_WIDTH, judged(walked, marks=walk_levels(walked, switches)))
+    label = {"count0": "Q low by counting", "clear0": "Q low from the clear", "count1": "Q high by counting"}[start]
+    assert [row.passed for row in rows] == [False, True]
+    assert rows[0].note == f"fails from {label}"
+
+
+def test_constraint_too_long_fails_short_of_it():
+    walked = crosscheck.RECOVERY
+    rows = crosscheck.walk_rows("ss", walked, RECOVERY,
+                                judged(walked, RECOVERY, walk_levels(walked, every(walked))))
+    assert [row.passed for row in rows] == [True, False]
+    assert rows[1].note == "every start still switches"
+    assert "RST_N recovery rise_constraint, ss, slews 0.3294 ns" in rows[0].figure
+    assert rows[0].check == pytest.approx(RECOVERY + 0.05 * abs(RECOVERY))
+
+
+# Q rises from the Q low starts and falls from Q high. At 1.2 V the pass rule
+# sits at 0.6 V from the deadline and at 1.08 V or 0.12 V at the end.
+@pytest.mark.parametrize("start, values, switched", [
+    ("count0", {"due": 0.61, "worst": 0.70, "end": 1.09}, True),
+    ("count0", {"due": 0.59, "worst": 0.70, "end": 1.09}, False),
+    ("count0", {"due": 0.70, "worst": 0.59, "end": 1.09}, False),
+    ("count0", {"due": 0.70, "worst": 0.61, "end": 1.07}, False),
+    ("count1", {"due": 0.59, "worst": 0.50, "end": 0.11}, True),
+    ("count1", {"due": 0.61, "worst": 0.50, "end": 0.11}, False),
+    ("count1", {"due": 0.50, "worst": 0.61, "end": 0.11}, False),
+    ("count1", {"due": 0.50, "worst": 0.59, "end": 0.13}, False),
+])
+def test_pass_rule_just_either_side_of_each_level(start, values, switched):
+    walked = crosscheck.LOW_WIDTH
+    marks = walk_levels(walked, every(walked), 1.2, **{f"{start}_long": values})
+    found = judged(walked, marks=marks, vdd=1.2)
+    assert found[("long", start)] is switched
+    assert all(passed for key, passed in found.items() if key != ("long", start))
+
+
+@pytest.mark.parametrize("key, level, reason", [
+    ("count0_short", 0.119, None),
+    ("count0_short", 0.121, "count0_short has Q at 0.121 V ahead of the race"),
+    ("count1_far",   1.081, None),
+    ("count1_far",   1.079, "count1_far has Q at 1.079 V ahead of the race"),
+])
+def test_copy_out_of_its_start_state_fails(key, level, reason):
+    walked = crosscheck.LOW_WIDTH
+    marks = walk_levels(walked, every(walked), 1.2, **{key: {"start": level}})
+    if reason is None:
+        assert all(judged(walked, marks=marks, vdd=1.2).values())
+        return
+    with pytest.raises(CharError, match=reason):
+        judged(walked, marks=marks, vdd=1.2)
+
+
+# Q of the long copy from Q low crosses 0.54 V 0.45 ns after its CK rise,
+# rising 10 V per ns. It is in time against a far delay of 0.41 ns, whose
+# deadline falls 0.451 ns after the rise, and late against 0.40 ns.
+@pytest.mark.parametrize("delays, switched", [
+    ({"count0": 0.41e-9, "count1": 0.40e-9}, True),
+    ({"count0": 0.40e-9, "count1": 0.41e-9}, False),
+])
+def test_each_start_takes_its_own_far_delay(delays, switched):
+    walked = crosscheck.LOW_WIDTH
+    rise = crosscheck.race_edges(walked, crosscheck.walk_gaps(LOW_WIDTH, walked)["long"])[1]
+    marks = walk_levels(walked, every(walked), delays=delays)
+    deadline = rise + 1.1 * delays["count0"] * 1e9
+    marks["COUNT0_LONG"].update(due=0.54 + (deadline - rise - 0.45) * 10, worst=1.0)
+    assert judged(walked, marks=marks)[("long", "count0")] is switched
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({"count0_far": {"delay": 0.0}},                        "far delay from Q low by counting is 0 ns"),
+    ({"count1_far": {"delay": -1e-10}},                      "far delay from Q high by counting is -0.1 ns"),
+    ({"clear0_far": {"due": 0.0, "worst": 0.0, "end": 0.0}}, "far copy from Q low from the clear does not switch"),
+    ({"count0_far": {"delay": 1.25e-9}},                     "count0_far answers too late"),
+])
+def test_far_copy_that_cannot_serve_fails(changes, reason):
+    walked = crosscheck.LOW_WIDTH
+    with pytest.raises(CharError, match=reason):
+        judged(walked, marks=walk_levels(walked, every(walked), **changes))
+
+
+def test_deadline_just_inside_the_window_passes():
+    # CK rises at 6.031 ns in the far copy, and the window of 7.6 ns keeps 0.2 ns after the deadline
+    walked = crosscheck.LOW_WIDTH
+    assert all(judged(walked, marks=walk_levels(walked, every(walked), count0_far={"delay": 1.24e-9})).values())
+
+
+@pytest.mark.parametrize("change", [
+    lambda found: found.pop("COUNT1_LONG"),
+    lambda found: found["CLEAR0_SHORT"].pop("due"),
+    lambda found: found["COUNT0_FAR"].pop("delay"),
+    lambda found: found["COUNT0_SHORT"].update(delay=1e-10),
+    lambda found: found.update(COUNT2_LONG={"start": 0, "due": 1, "worst": 1, "end": 1}),
+])
+def test_walk_marker_lines_must_be_whole(change):
+    walked = crosscheck.LOW_WIDTH
+    marks = walk_levels(walked, every(walked))
+    change(marks)
+    with pytest.raises(CharError, match="not one line per copy"):
+        judged(walked, marks=marks)
+
+
+def test_pulse_table_entry_on_and_between_grid_points(tmp_path):
+    corner, args = walk_setup(tmp_path)
+    arc = crosscheck.bit_arc(crosscheck.library(args.lib, corner), "CK", "min_pulse_width")
+    assert crosscheck.pulse_entry(arc, "fall_constraint", 0.0186) == LOW_WIDTH
+    assert crosscheck.pulse_entry(arc, "rise_constraint", 0.174) == pytest.approx((0.406781 + 0.4595) / 2)
+    with pytest.raises(CharError, match="outside"):
+        crosscheck.pulse_entry(arc, "fall_constraint", 0.01)
+
+
+def echoes(marks):
+    """Shell lines that print the marker lines of a run."""
+    return "; ".join(f"echo '@@ {key} " + " ".join(f"{name}={value:g}" for name, value in values.items()) + "'"
+                     for key, values in marks.items())
+
+
+@pytest.mark.parametrize("walked, corner", [(crosscheck.LOW_WIDTH, "ss"), (crosscheck.LOW_WIDTH, "tt"),
+                                            (crosscheck.RECOVERY, "ss")])
+def test_walk_deck_output_read_whole(tmp_path, fake_ngspice, walked, corner):
+    install, netlists = fake_ngspice
+    corner, args = walk_setup(tmp_path, corner)
+    args.netlists = netlists
+    switches = {**every(walked), ("short", walked.starts[-1].name): False}
+    install(f"{echoes(walk_levels(walked, switches, corner.vdd))}; exit 0")
+    rows = crosscheck.check_walked(args, corner, walked)
+    written = LOW_WIDTH if walked is crosscheck.LOW_WIDTH else RECOVERY
+    assert [row.passed for row in rows] == [True, True]
+    assert [row.written for row in rows] == pytest.approx([written, written], abs=1e-12)
+    deck = (tmp_path / "runs" / f"cntbit_{walked.name}_{corner.name}" / "deck.sp").read_text()
+    assert ".param t_step = 5e-12" in deck and f".param vdd    = {corner.vdd:g}" in deck
+    assert f".param t_end  = {crosscheck.walk_end(walked, crosscheck.walk_gaps(written, walked)):g}e-9" in deck
+    assert "@" not in deck.replace("$&", "").replace("@@", "")
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("exit 0",                                             "not one line per copy"),
+    ("echo '@@ COUNT0_FAR delay=x'; exit 0",               "is not a number"),
+    ("echo '@@ COUNT0_FAR delay=1e-10 delay=2e-10'; exit 0", "printed twice"),
+    ("echo ' meas tran worst_count0_long min v(q_count0_long) failed!'; exit 0", "measure worst_count0_long failed"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small'; exit 0", "Timestep too small"),
+    ("exit 1",                                             "exited with code 1"),
+])
+def test_walk_deck_output_missing_or_garbled_fails(tmp_path, fake_ngspice, body, reason):
+    install, netlists = fake_ngspice
+    install(body)
+    corner, args = walk_setup(tmp_path)
+    args.netlists = netlists
+    with pytest.raises(CharError, match=reason):
+        crosscheck.check_walked(args, corner, crosscheck.LOW_WIDTH)
+
+
+@pytest.mark.parametrize("walked, old, new, reason", [
+    (crosscheck.LOW_WIDTH, 'values ("LOW_WIDTH, 0.434937, 2.23036")', 'values ("LOW_WIDTH, 0.434937")',
+     "rows for 3 entries"),
+    (crosscheck.LOW_WIDTH, 'values ("LOW_WIDTH, 0.434937, 2.23036")', 'values ("x, 0.434937, 2.23036")',
+     "cannot be read"),
+    (crosscheck.LOW_WIDTH, 'values ("LOW_WIDTH, 0.434937, 2.23036")', 'values ("0, 0.434937, 2.23036")',
+     "is not positive"),
+    (crosscheck.LOW_WIDTH, 'values ("LOW_WIDTH, 0.434937, 2.23036")', 'values ("nan, 0.434937, 2.23036")',
+     "is not finite"),
+    (crosscheck.LOW_WIDTH, 'values ("LOW_WIDTH, 0.434937, 2.23036")',
+     'index_2 ("1, 2, 3");\n          values ("LOW_WIDTH, 0.4, 2.2", "0.4, 0.4, 0.4", "2.2, 2.2, 2.2")',
+     "has an index_2"),
+    (crosscheck.LOW_WIDTH, "timing_type : min_pulse_width;", "timing_type : minimum_period;",
+     "0 min_pulse_width groups"),
+    (crosscheck.LOW_WIDTH, "fall_constraint (pulse_3)", "fall_transition (pulse_3)", "0 fall_constraint tables"),
+    (crosscheck.LOW_WIDTH, '"0.0186, 0.3294, 2.5074");\n          values ("LOW',
+     '"0.0966, 0.3294, 2.5074");\n          values ("LOW', "outside"),
+    (crosscheck.RECOVERY,  "timing_type : recovery_rising;", "timing_type : removal_rising;",
+     "0 recovery_rising groups"),
+    (crosscheck.RECOVERY,  "RECOVERY, -0.4475", "inf, -0.4475", "is not finite"),
+    (crosscheck.RECOVERY,  "pin (RST_N)", "pin (RST)", "0 pin RST_N of garc_cntbit_1"),
+])
+def test_garbled_liberty_of_a_walked_check_fails(tmp_path, fake_ngspice, walked, old, new, reason):
+    install, netlists = fake_ngspice
+    install(f"{echoes(walk_levels(walked, every(walked)))}; exit 0")
+    corner, args = walk_setup(tmp_path, old=old, new=new)
+    args.netlists = netlists
+    with pytest.raises(CharError, match=reason):
+        crosscheck.check_walked(args, corner, walked)
+    assert not (tmp_path / "runs").exists()
+
+
+def test_walk_bench_holds_every_placeholder():
+    bench = ROOT / "benches" / "crosscheck" / crosscheck.WALKS
+    assert set(crosscheck.PLACEHOLDER.findall(bench.read_text())) == \
+        {"MODELS", "PROCESS", "TEMP", "VDD", "NETLIST", "T_END", "T_STEP", "COPIES", "MEASURES"}

@@ -275,6 +275,16 @@ def entry(group, name, slew, load):
     return low + a * (high - low)
 
 
+def pulse_entry(group, name, slew):
+    """Value of a table over the slew alone, linear between grid points."""
+    table = liberty.table(only(liberty.children(group, name), f"{name} tables"))
+    if table["index_2"] is not None:
+        raise CharError(f"{name} has an index_2, where a pulse table has the slew alone")
+    row = table["values"][0]
+    i, a = _bracket(table["index_1"], slew, f"{name} slew")
+    return row[i] + a * (row[i + 1] - row[i])
+
+
 def lookup(group, name, slew, load):
     """Value of a table, or the CharError that tells why it has none."""
     try:
@@ -395,6 +405,205 @@ def race_rows(corner, kind, written, marks, vdd, point=LEAST):
 
 
 # ----------------------------------------------------------------------------
+# Clock low width and recovery of the bit slice
+# ----------------------------------------------------------------------------
+# Every copy of the cell has its own CK, T and RST_N and walks from power-up
+# to its start state, so that one transient holds starts with different
+# histories. A state that the characteriser takes straight from power-up and
+# one that a counting bit reaches can hold the same logic levels and still
+# race differently.
+
+# A start: levels of (CK, T, RST_N) at power-up, where RST_N holds the clear,
+# and the pins that turn over on the walk, in order
+Start = collections.namedtuple("Start", "name label power moves")
+
+# A race judged from walked starts: kind, constrained pin, Liberty group and
+# table of the written value, slew of both race edges (ns), starts, time of
+# the last move and 50 % time of the race's reference edge (ns), gap of the
+# far copies and distance of the short copies from the written value (ns),
+# and largest time step (s)
+Walked = collections.namedtuple("Walked", "name kind pin timing_type table slew starts t_walk t_race far short step")
+
+WALKS      = "cntbit_walks.sp"
+WALK_PINS  = ("CK", "T", "RST_N")
+WALK_STEP  = 1.0        # ns between moves
+ALLOWANCE  = 0.05       # share of the written value by which the long copy lies past it
+LEAST_PAST = 0.002      # ns, the least such distance
+IN_STATE   = 0.1        # share of VDD within which Q stands at its start level
+SETTLE     = 1.5        # ns from the last race edge to the end
+WATCH      = 0.2        # ns from the latest deadline to the end, at least
+
+COUNT0  = Start("count0",  "Q low by counting",        (0, 1, 0), ("RST_N", "CK", "CK", "CK"))
+CLEAR0  = Start("clear0",  "Q low from the clear",     (1, 1, 0), ("RST_N",))
+COUNT1  = Start("count1",  "Q high by counting",       (0, 1, 0), ("RST_N", "CK"))
+HELD    = Start("held",    "RST_N held from power-up", (0, 1, 0), ())
+CLEARED = Start("cleared", "cleared after counting",   (0, 1, 0), ("RST_N", "CK", "CK", "RST_N"))
+
+# The short copies sit one bisection resolution and 12 ps short of the
+# written value: 4.1 ps for a pulse at 0.0186 ns, whose bracket runs from
+# 0.001 ns to the ramp and 0.5 ns, and 16.4 ps for a recovery at 0.3294 ns on
+# both pins. The far gaps are the characteriser's, 0.5 ns past the bracket.
+# CK falls 1 ns after the last move. The low width that a count needs grows
+# as that high time shrinks, which a min_pulse_width table cannot state. The
+# far recovery copies release RST_N 1.45 ns after the last move.
+LOW_WIDTH = Walked("low_width", "pulse", "CK", "min_pulse_width", "fall_constraint", 0.0186,
+                   (COUNT0, CLEAR0, COUNT1), 4.0, 5.0, 1.031, 0.01614, 5e-12)
+RECOVERY  = Walked("recovery", "recovery", "RST_N", "recovery_rising", "rise_constraint", 0.3294,
+                   (HELD, CLEARED), 4.0, 7.0, 1.549, 0.02839, 5e-12)
+
+
+def ramp(slew):
+    """Full swing of a straight ramp whose 20 % to 80 % time is slew."""
+    return slew / 0.6
+
+
+def walk_state(start):
+    """Levels of (CK, T, RST_N) and Q at the end of a start's walk, by the cell's function."""
+    levels, q = dict(zip(WALK_PINS, start.power)), 0
+    if levels["RST_N"]:
+        raise CharError(f"start {start.name} powers up with RST_N high, where Q is not known")
+    for pin in start.moves:
+        levels[pin] = 1 - levels[pin]
+        if not levels["RST_N"]:
+            q = 0
+        elif pin == "CK" and levels["CK"]:
+            q ^= levels["T"]
+    return tuple(levels[pin] for pin in WALK_PINS), q
+
+
+def allowance(written):
+    return max(ALLOWANCE * abs(written), LEAST_PAST)
+
+
+def walk_gaps(written, walked):
+    """Gap of each copy by name: a far copy, one short of the written value and one past it."""
+    return {"far": walked.far, "short": written - walked.short, "long": written + allowance(written)}
+
+
+def race_edges(walked, gap):
+    """(pin, 50 % time, level after) of the two race edges at a gap, and the time of the CK rise, in ns."""
+    if walked.kind == "pulse":
+        rise = walked.t_race + gap
+        return [("CK", walked.t_race, 0), ("CK", rise, 1)], rise
+    return [("RST_N", walked.t_race - gap, 1), ("CK", walked.t_race, 1)], walked.t_race
+
+
+def edges(walked, start, gap):
+    """(pin, 50 % time, level after, ramp) of every edge of one copy: the walk, then the race."""
+    found = [(pin, walked.t_walk - WALK_STEP * (len(start.moves) - 1 - k), None, ramp(STORE_SLEW))
+             for k, pin in enumerate(start.moves)]
+    return found + [(pin, time, level, ramp(walked.slew)) for pin, time, level in race_edges(walked, gap)[0]]
+
+
+def walk_source(name, pin, walked, start, gap):
+    """PWL of one pin of one copy; each edge must turn the pin over and start after the one before."""
+    level = start.power[WALK_PINS.index(pin)]
+    points, last = [(0.0, level)], 0.0
+    for moved, time, after, width in edges(walked, start, gap):
+        if moved != pin:
+            continue
+        after = 1 - level if after is None else after
+        if after == level:
+            raise CharError(f"copy {name}: {pin} is at {level} already at {time:.4f} ns")
+        if not time - width / 2 > last:
+            raise CharError(f"copy {name}: the {pin} edge at {time:.4f} ns starts before the one ahead of it ends")
+        points += [(time - width / 2, level), (time + width / 2, after)]
+        level, last = after, time + width / 2
+    text = " ".join(f"{time:.6f}e-9 {'{vdd}' if level else 0}" for time, level in points)
+    return f"v{pin.lower()}_{name} {pin.lower()}_{name} 0 pwl({text})"
+
+
+def walk_copies(walked, gaps):
+    lines = []
+    for start in walked.starts:
+        for role, gap in gaps.items():
+            name = f"{start.name}_{role}"
+            lines += [walk_source(name, pin, walked, start, gap) for pin in WALK_PINS]
+            lines += [f"x{name} ck_{name} t_{name} rst_n_{name} q_{name} vdd vss {BIT}",
+                      f"c{name} q_{name} 0 {BIT_LOAD:g}"]
+    return "\n".join(lines)
+
+
+def walk_end(walked, gaps):
+    """End of the transient in ns: SETTLE after the last edge of any copy, on a 0.1 ns grid."""
+    last = max(time + width / 2 for start in walked.starts for gap in gaps.values()
+               for _, time, _, width in edges(walked, start, gap))
+    return math.ceil(10 * (last + SETTLE) - 1e-6) / 10
+
+
+def walk_measures(walked, gaps, vdd, t_end):
+    """Control lines: per start the far delay from the CK rise, then for each copy its level ahead of the
+    race, its level at its deadline, its worst level after that and its end level.
+
+    ngspice takes the least or greatest over the time points after from= alone, up to a step past the
+    deadline, so the level at the deadline is read apart."""
+    lines = []
+    for start in walked.starts:
+        q = walk_state(start)[1]
+        edge, worst = ("fall", "max") if q else ("rise", "min")
+        far = race_edges(walked, gaps["far"])[1]
+        lines.append(f"meas tran far_{start.name} trig at={far:.6f}e-9 targ v(q_{start.name}_far) val={vdd / 2:g} "
+                     f"td={far:.6f}e-9 {edge}=1")
+        for role, gap in gaps.items():
+            name = f"{start.name}_{role}"
+            race, rise = race_edges(walked, gap)
+            ahead = min(time - ramp(walked.slew) / 2 for _, time, _ in race)
+            delay = f"delay=$&far_{start.name} " if role == "far" else ""
+            lines += [f"let from_{name} = {rise:.6f}e-9 + {LATE} * far_{start.name}",
+                      f"meas tran start_{name} find v(q_{name}) at={ahead:.6f}e-9",
+                      f"meas tran due_{name} find v(q_{name}) at=$&from_{name}",
+                      f"meas tran worst_{name} {worst} v(q_{name}) from=$&from_{name} to={t_end:g}e-9",
+                      f"meas tran end_{name} find v(q_{name}) at={t_end - LAST:g}e-9",
+                      f"echo @@ {name.upper()} {delay}start=$&start_{name} due=$&due_{name} worst=$&worst_{name} "
+                      f"end=$&end_{name}"]
+    return "\n".join(lines)
+
+
+def walk_marks(marks, walked, gaps, t_end, vdd, log):
+    """Verdict of every judged copy by (role, start name), once every copy started in its state and every
+    far copy switched in the window."""
+    keys = {f"{start.name}_{role}".upper(): {"start", "due", "worst", "end"} | ({"delay"} if role == "far" else set())
+            for start in walked.starts for role in gaps}
+    if {key: set(found) for key, found in marks.items()} != keys:
+        raise CharError(f"{log}: the marker lines are not one line per copy with its far delay")
+    verdicts = {}
+    for start in walked.starts:
+        q = walk_state(start)[1]
+        delay = marks[f"{start.name}_far".upper()]["delay"] * 1e9
+        if not delay > 0:
+            raise CharError(f"{log}: the far delay from {start.label} is {delay:.6g} ns")
+        for role, gap in gaps.items():
+            found = marks[f"{start.name}_{role}".upper()]
+            if abs(found["start"] - q * vdd) > IN_STATE * vdd:
+                raise CharError(f"{log}: copy {start.name}_{role} has Q at {found['start']:.4g} V ahead of the "
+                                f"race, not in state {start.label}")
+            if race_edges(walked, gap)[1] + LATE * delay > t_end - WATCH:
+                raise CharError(f"{log}: copy {start.name}_{role} answers too late for the window")
+            worst = max(found["worst"], found["due"]) if q else min(found["worst"], found["due"])
+            verdicts[(role, start.name)] = switched(q, worst, found["end"], vdd)
+        if not verdicts[("far", start.name)]:
+            raise CharError(f"{log}: the far copy from {start.label} does not switch Q")
+    return verdicts
+
+
+def walk_rows(corner, walked, written, verdicts):
+    """Rows of a written constraint: every start passes past it, and some start fails short of it."""
+    slews = f"slew {walked.slew:g} ns" if walked.kind == "pulse" else f"slews {walked.slew:g} ns"
+    phase = "low" if walked.table == "fall_constraint" else "high"
+    title = f"{walked.pin} {phase} width" if walked.kind == "pulse" else f"{walked.pin} {walked.kind}"
+    figure = f"{BIT} {title} {walked.table}, {corner}, {slews}"
+    long_failed = [start.label for start in walked.starts if not verdicts[("long", start.name)]]
+    short_failed = [start.label for start in walked.starts if not verdicts[("short", start.name)]]
+    return [
+        Row(f"{figure}, works at the Liberty value plus 5 % or 2 ps (ns)", written, written + allowance(written),
+            not long_failed, f"fails from {', '.join(long_failed)}" if long_failed else "every start switches"),
+        Row(f"{figure}, fails {1000 * walked.short:g} ps short of the Liberty value (ns)", written,
+            written - walked.short, bool(short_failed),
+            f"fails from {', '.join(short_failed)}" if short_failed else "every start still switches"),
+    ]
+
+
+# ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
 
@@ -449,14 +658,18 @@ def check_leakage(args, corner):
     return leakage_rows(corner.name, written, measured)
 
 
+def bit_arc(group, name, timing_type):
+    """The timing group of one pin of the bit slice against CK."""
+    pin = only(liberty.children(only(liberty.children(group, "cell", BIT), f"cell {BIT}"), "pin", name),
+               f"pin {name} of {BIT}")
+    return only([candidate for candidate in liberty.children(pin, "timing")
+                 if candidate["attributes"].get("timing_type") == timing_type
+                 and candidate["attributes"].get("related_pin") == "CK"], f"{timing_type} groups of {BIT} {name}")
+
+
 def check_constraint(args, corner, kind, point=LEAST):
     timing_type, table_name = RACES[kind]
-    group = library(args.lib, corner)
-    pin = only(liberty.children(only(liberty.children(group, "cell", BIT), f"cell {BIT}"), "pin", "T"),
-               f"pin T of {BIT}")
-    arc = only([candidate for candidate in liberty.children(pin, "timing")
-                if candidate["attributes"].get("timing_type") == timing_type
-                and candidate["attributes"].get("related_pin") == "CK"], f"{timing_type} groups of {BIT} T")
+    arc = bit_arc(library(args.lib, corner), "T", timing_type)
     written = entry(arc, table_name, point.slew, point.slew)
     path = netlist(args.netlists, BIT)
 
@@ -471,6 +684,24 @@ def check_constraint(args, corner, kind, point=LEAST):
     if {key: set(found) for key, found in marks.items()} != keys:
         raise CharError(f"{log}: the marker lines are not the far delays and one line per copy")
     return race_rows(corner.name, kind, written, marks, corner.vdd, point)
+
+
+def check_walked(args, corner, walked):
+    arc = bit_arc(library(args.lib, corner), walked.pin, walked.timing_type)
+    if walked.kind == "pulse":
+        written = number(pulse_entry(arc, walked.table, walked.slew), f"{walked.table} of {BIT} {walked.pin}",
+                         positive=True)
+    else:
+        written = number(entry(arc, walked.table, walked.slew, walked.slew), f"{walked.table} of {BIT} {walked.pin}")
+    path = netlist(args.netlists, BIT)
+
+    gaps = walk_gaps(written, walked)
+    t_end = walk_end(walked, gaps)
+    values = {**corner_values(corner, path), "T_END": f"{t_end:g}e-9", "T_STEP": f"{walked.step:g}",
+              "COPIES": walk_copies(walked, gaps), "MEASURES": walk_measures(walked, gaps, corner.vdd, t_end)}
+    text, log = simulate(f"cntbit_{walked.name}_{corner.name}", pathlib.Path(args.benches) / WALKS, values, args.runs)
+    verdicts = walk_marks(spice.blocks(text, [], log), walked, gaps, t_end, corner.vdd, log)
+    return walk_rows(corner.name, walked, written, verdicts)
 
 
 def listed(config):
@@ -494,6 +725,9 @@ def checks(args):
         (f"{BIT} T hold, tt",             lambda: check_constraint(args, corners["tt"], "hold")),
         (f"{BIT} T hold, ss, slowest",    lambda: check_constraint(args, corners["ss"], "hold", SLOWEST)),
         (f"{BIT} T hold, tt, slowest",    lambda: check_constraint(args, corners["tt"], "hold", SLOWEST)),
+        (f"{BIT} CK low width, ss",       lambda: check_walked(args, corners["ss"], LOW_WIDTH)),
+        (f"{BIT} CK low width, tt",       lambda: check_walked(args, corners["tt"], LOW_WIDTH)),
+        (f"{BIT} RST_N recovery, ss",     lambda: check_walked(args, corners["ss"], RECOVERY)),
     ]
     return bit + [
         (f"{ARC} specify delays, tt",     lambda: check_specify(args, corners)),

@@ -384,6 +384,25 @@ The two points add two ngspice runs to the six of the command, of 12.3 and
 Each is shorter than a run at the least slews (16.5 CPU seconds), so the
 command took 21.6 s of wall time on 6 cores against 20.0 s without them.
 
+The command also judges the low width of CK at a slew of 0.0186 ns, at ss
+and at tt, and the recovery of RST_N rising against CK with 0.3294 ns on both
+pins, at ss. Their bench gives each copy of the cell its own CK, T and RST_N.
+Each copy walks from power-up, with RST_N low, to its start state by moves 1
+ns apart, and its race follows 1 ns after the last move. The low width starts
+from Q low reached by counting, from Q low reached by releasing RST_N while CK
+and T are high, and from Q high reached by counting. The recovery starts with
+T high and Q low, from RST_N held low since power-up and from a bit that
+counted once and was then cleared. Each start has a far copy at the
+characteriser's far gap, which gives the delay from the CK rise to Q. A copy
+at the written value plus the larger of 5 % and 2 ps must meet the pass
+criterion from every start. A copy one bisection resolution and 12 ps short
+of the written value must fail from at least one start. The resolution is 4.1
+ps for the pulse and 16.4 ps for the recovery. Both transients take a largest
+time step of 5 ps, and the level of Q at each deadline is read as well as the
+worst level after it. The low width that a count needs grows as the time for
+which CK was high before it shrinks, which a min_pulse_width table does not
+state.
+
 The comparison with the kit cells that each slice replaces is kept in
 `doc/comparison.rst` and printed by `make check`. `make report-commit`
 renews it after `make lib-commit`.
