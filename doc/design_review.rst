@@ -53,7 +53,7 @@ covering test that does not exist yet is marked with the step that brings it.
      - Serious
      - The budget is kept in core-minutes with 2 cores as the binding case. Characterisation runs the points of an arc in one ngspice process, takes rise and fall from one transient, bisects by step count and uses 3 by 3 constraint grids. PFAL slices are in slices.toml, and the ripple counters run only in the study bench.
      - Stage times printed by CI, and a CI run on a 2-core machine.
-     - Stage times are printed by CI for the stages that exist, and each later stage is measured in the step that adds it. The characterisation of the three slices of step 2 at tt and ss takes 34 ngspice runs and 4.3 to 4.4 core-minutes. In .ci/run on a clean clone it took 40 s on 8 cores and 134 s on 2 cores (taskset), and the whole run took 68 s and 184 s. The place and route of the block of step 4 takes 2.68 to 3.13 core-minutes, 1.6 to 1.9 minutes on 8 cores and 2.0 minutes on 2 cores (taskset), and the whole .ci/run took 216 s and 381 s. The characterisation of garc_cntbit_1 on its schematic netlist took 36 ngspice runs and 6.75 core-minutes at tt and ss, on a machine shared with other runs. On its extracted netlist (step 3) it takes 18 runs at each corner, 1.82 core-minutes at tt and 1.71 at ss in make lib on 8 workers, and the four slices take 70 runs, 4.85 to 6.30 core-minutes. With garc_cntbit_1 in the block, the flow takes 1.11 to 1.34 minutes and 1.51 to 2.15 core-minutes, and .ci/run on a clean clone took 181 s on 8 cores and 317 s on 2 cores (taskset).
+     - Stage times are printed by CI for the stages that exist, and each later stage is measured in the step that adds it. The characterisation of the three slices of step 2 at tt and ss takes 34 ngspice runs and 4.3 to 4.4 core-minutes. In .ci/run on a clean clone it took 40 s on 8 cores and 134 s on 2 cores (taskset), and the whole run took 68 s and 184 s. The place and route of the block of step 4 takes 2.68 to 3.13 core-minutes, 1.6 to 1.9 minutes on 8 cores and 2.0 minutes on 2 cores (taskset), and the whole .ci/run took 216 s and 381 s. The characterisation of garc_cntbit_1 on its schematic netlist took 36 ngspice runs and 6.75 core-minutes at tt and ss, on a machine shared with other runs. On its extracted netlist (step 3) it takes 18 runs at each corner, 4.39 core-minutes at tt and 4.05 at ss in make lib on 8 workers, and the four slices take 70 runs and 11.58 core-minutes (case K7). With garc_cntbit_1 in the block, the flow takes 1.11 to 1.34 minutes and 1.51 to 2.15 core-minutes, and .ci/run on a clean clone took 181 s on 8 cores and 317 s on 2 cores (taskset).
    * - R5
      - The paper's delay formula matched the 16-bit path within 2 % only because a propagate term half the real one offset a carry term 30 % too large.
      - Serious
@@ -315,6 +315,11 @@ first slices.
      - Minor
      - A flip-flop's edge window holds 0.5 ns more than a gate's (FLOP_SETTLE), for the three or four stages between its clock or clear and its output.
      - tests/test_char_flop.py, and signoff arcs at tt and ss.
+   * - K7
+     - Searches read late outputs only past their deadline and started from reset alone, writing the ss CK low width 9 % short.
+     - Minor
+     - Read at the deadline too, reltol 1e-4, counting starts.
+     - Cross-check width and recovery rows.
 
 5 Cases found in the routed block
 =================================

@@ -212,7 +212,7 @@ def results_of(runs, clear_slowdown=None, constraint_shift=None):
             values = {}
             for one in run.searches:
                 high = 0.1 + 0.01 * one.point[0] + (constraint_shift or {}).get(one.race.name, 0.0)
-                values[(one.race.start, one.point)] = (high - one.resolution, high)
+                values[(one.race.origin, one.point)] = (high - one.resolution, high)
             found[run] = values
     return found
 
@@ -258,7 +258,10 @@ def test_clear_delay_takes_the_slowest_state_entry_by_entry(slice_cell, runs, re
     assert clear["cell_fall"][0][0] == pytest.approx(0.1)
 
 
-@pytest.mark.parametrize("shift", [{"CK0T0RST_N1IQ1": 0.05}, {"CK0T0RST_N1IQ0": 0.05}], ids=["second-state", "first-state"])
+@pytest.mark.parametrize("shift", [{"CK0T0RST_N1IQ1": 0.05}, {"CK0T0RST_N1IQ0": 0.05}, {"CK0T0RST_N1IQ0_counted": 0.05},
+                                   {"CK0T0RST_N1IQ0": 0.05, "CK0T0RST_N1IQ0_counted": 0.04},
+                                   {"CK0T0RST_N1IQ0": 0.04, "CK0T0RST_N1IQ0_counted": 0.05}],
+                         ids=["second-state", "first-state", "counted-start", "reset-start-later", "counted-start-later"])
 def test_constraint_takes_the_worse_state(slice_cell, runs, shift):
     data = flop.cell_data(slice_cell, results_of(runs, constraint_shift=shift))
     setup = next(group for group in data["inputs"]["T"]["constraints"] if group["type"] == "setup_rising")

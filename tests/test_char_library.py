@@ -5,7 +5,7 @@
 import pytest
 
 from garc import tech
-from garc.char import CharError, cell, spice
+from garc.char import CharError, cell, spice, stimulus
 from garc.char import __main__ as main
 from conftest import ROOT
 
@@ -109,6 +109,8 @@ def test_command_line_names_the_library_files():
         f"python3 -m garc.char --out out --netlists kit.spice --root {NOKIT} --verilog kit.v --lef kit.lef {NAME}"
     assert main.command_line([NAME], "kit.spice", "kit.lef", "out", tech.ROOT, "kit.v") == \
         f"python3 -m garc.char --out out --netlists kit.spice --root {tech.ROOT} --verilog kit.v --lef kit.lef {NAME}"
+    assert main.command_line(["garc_x_1"], "build/extracted", "build/lef", "out", search_step=main.SEARCH_STEP / 2) == \
+        f"python3 -m garc.char --out out --search-step {main.SEARCH_STEP / 2:g} --lef build/lef garc_x_1"
 
 
 def arguments(tmp_path, paths):
@@ -120,6 +122,18 @@ def test_main_takes_the_library_files_up_to_the_runs(tmp_path, monkeypatch, caps
     monkeypatch.delenv("PDK_ROOT", raising=False)
     assert main.main(arguments(tmp_path, library(tmp_path))) == 1
     assert "PDK_ROOT must hold" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("step, accepted", [("0", False), ("-0.05", False), ("1e-6", True)],
+                         ids=["zero", "negative", "just-positive"])
+def test_main_search_step(tmp_path, monkeypatch, capsys, step, accepted):
+    monkeypatch.setattr(stimulus, "SEARCH_STEP", stimulus.SEARCH_STEP)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main.main(arguments(tmp_path, library(tmp_path)) + ["--search-step", step]) == 1
+    error = capsys.readouterr().err
+    assert ("PDK_ROOT must hold" in error) == accepted
+    assert ("the search step must be positive" in error) != accepted
+    assert (stimulus.SEARCH_STEP == float(step)) == accepted
 
 
 @pytest.mark.parametrize("key", ["netlist", "lef", "verilog"])

@@ -4,7 +4,7 @@
 
 import pytest
 
-from garc.char import CharError, cell, machine, search, spice
+from garc.char import CharError, cell, machine, search, spice, stimulus
 from garc.char.search import END_LEVEL, GLITCH, GUARD, LATE_LEVEL, START, STEPS
 
 VDD  = 1.2
@@ -123,15 +123,19 @@ def test_constraints_of_the_toggle(model):
         ("pulse", "CK", "CK", 1), ("pulse", "CK", "CK", 0)]
 
 
+def counted(name):
+    return [name, f"{name}_counted"]
+
+
 @pytest.mark.parametrize("constraint, starts, switching", [
-    pytest.param(("setup", "T", "CK", 1),  ["CK0T0RST_N1IQ0", "CK0T0RST_N1IQ1"], True,  id="setup-rise"),
-    pytest.param(("setup", "T", "CK", 0),  ["CK0T1RST_N1IQ0", "CK0T1RST_N1IQ1"], False, id="setup-fall"),
-    pytest.param(("hold", "T", "CK", 1),   ["CK0T0RST_N1IQ0", "CK0T0RST_N1IQ1"], False, id="hold-rise"),
-    pytest.param(("hold", "T", "CK", 0),   ["CK0T1RST_N1IQ0", "CK0T1RST_N1IQ1"], True,  id="hold-fall"),
-    pytest.param(("recovery", "RST_N", "CK", 1), ["CK0T1RST_N0IQ0"], True,                id="recovery"),
-    pytest.param(("removal", "RST_N", "CK", 1),  ["CK0T1RST_N0IQ0"], False,               id="removal"),
-    pytest.param(("pulse", "CK", "CK", 1), ["CK0T1RST_N1IQ0", "CK0T1RST_N1IQ1"], True,  id="clock-high"),
-    pytest.param(("pulse", "CK", "CK", 0), ["CK1T1RST_N1IQ0", "CK1T1RST_N1IQ1"], True,  id="clock-low"),
+    pytest.param(("setup", "T", "CK", 1),  [*counted("CK0T0RST_N1IQ0"), "CK0T0RST_N1IQ1"], True,  id="setup-rise"),
+    pytest.param(("setup", "T", "CK", 0),  [*counted("CK0T1RST_N1IQ0"), "CK0T1RST_N1IQ1"], False, id="setup-fall"),
+    pytest.param(("hold", "T", "CK", 1),   [*counted("CK0T0RST_N1IQ0"), "CK0T0RST_N1IQ1"], False, id="hold-rise"),
+    pytest.param(("hold", "T", "CK", 0),   [*counted("CK0T1RST_N1IQ0"), "CK0T1RST_N1IQ1"], True,  id="hold-fall"),
+    pytest.param(("recovery", "RST_N", "CK", 1), counted("CK0T1RST_N0IQ0"), True,                id="recovery"),
+    pytest.param(("removal", "RST_N", "CK", 1),  counted("CK0T1RST_N0IQ0"), False,               id="removal"),
+    pytest.param(("pulse", "CK", "CK", 1), [*counted("CK0T1RST_N1IQ0"), "CK0T1RST_N1IQ1"], True,  id="clock-high"),
+    pytest.param(("pulse", "CK", "CK", 0), [*counted("CK1T1RST_N1IQ0"), "CK1T1RST_N1IQ1"], True,  id="clock-low"),
     pytest.param(("pulse", "RST_N", "RST_N", 0),
                  ["CK0T0RST_N1IQ1", "CK0T1RST_N1IQ1", "CK1T0RST_N1IQ1", "CK1T1RST_N1IQ1"], True, id="clear-low"),
 ])
@@ -153,6 +157,22 @@ def test_output_follows_the_right_edge(model, constraint, changes_at, following)
     assert search.Search(race, (0, 0), VDD).following() == following
 
 
+def test_counted_race_walks_the_counting_path(model):
+    reset, count, _ = search.races(model, "pulse", "CK", "CK", 0)
+    assert reset.start == count.start and not reset.counted and count.counted
+    assert reset.path() == model.path(reset.start)
+    assert count.path() == model.counting()[count.start]
+    assert model.follow(count.path())[1] == "clock"
+
+
+def test_walk_of_a_path_that_leads_elsewhere(model):
+    reset, count, _ = search.races(model, "pulse", "CK", "CK", 0)
+    other = search.races(model, "pulse", "CK", "CK", 1)[1]
+    with pytest.raises(CharError, match="does not lead to state CK1T1RST_N1IQ0"):
+        stimulus.store(model, count.start, "state0", VDD, other.path())
+    assert stimulus.store(model, count.start, "state0", VDD, count.path(), 0.1)[-3] == "tran 0.1n 6n 0 0.1n"
+
+
 def test_race_without_a_deciding_state(model):
     with pytest.raises(CharError, match="no state in which the setup of RST_N"):
         search.races(model, "setup", "RST_N", "CK", 0)
@@ -169,10 +189,10 @@ def test_release_edge_of_the_clear(model):
 
 def test_search_grid(model):
     found = search.searches(model, "setup", "T", "CK", 1, VDD)
-    assert len(found) == 18
+    assert len(found) == 27
     assert [search.point for search in found[:3]] == [(0, 0), (0, 1), (0, 2)]
     pulses = search.searches(model, "pulse", "CK", "CK", 1, VDD)
-    assert [found.point for found in pulses] == [(0, 0), (0, 1), (0, 2)] * 2
+    assert [found.point for found in pulses] == [(0, 0), (0, 1), (0, 2)] * 3
 
 
 def test_bracket_and_resolution(model):
@@ -220,7 +240,7 @@ def test_verdict_inside_the_guard(model):
 
 
 def test_verdict_of_a_falling_output(model):
-    falling = search.Search(search.races(model, "setup", "T", "CK", 1)[1], (0, 0), VDD)
+    falling = search.Search(search.races(model, "setup", "T", "CK", 1)[2], (0, 0), VDD)
     assert falling.race.before == 1
     assert falling.verdict({"qmid": 0.4 * VDD, "qend": 0.05 * VDD}) == (True, True)
     assert falling.verdict({"qmid": 0.6 * VDD, "qend": 0.05 * VDD}) == (False, True)
@@ -281,9 +301,9 @@ class Run:
 def test_replay_finds_each_threshold(model, constraint):
     run = Run(model, constraint)
     found = search.read(run, printed(run.searches, 0.0777), "log")
-    assert len(found) == 18
+    assert len(found) == 27
     for one in run.searches:
-        low, high = found[(one.race.start, one.point)]
+        low, high = found[(one.race.origin, one.point)]
         assert low < 0.0777 <= high and high - low == pytest.approx(one.resolution)
 
 
@@ -323,7 +343,7 @@ def test_replay_start_just_inside(model):
     run = Run(model)
     key = first_key(model, "step0")
     found = search.read(run, printed(run.searches, 0.0777, {key: {"qstart": f"{(START - 0.01) * VDD:g}"}}), "log")
-    assert len(found) == 18
+    assert len(found) == 27
 
 
 def test_replay_of_a_missing_trial(model):
@@ -393,10 +413,12 @@ def test_deck_stores_each_start_once(model, tmp_path, monkeypatch):
     run = search.SearchRun(toggle(tmp_path), TT, ("setup", "T", "CK", 1))
     files = run.files()
     deck = files["deck.sp"]
-    assert sorted(files) == ["deck.sp", "state0.sp", "state1.sp"]
-    assert deck.count("wrnodev") == 2 and deck.count("source state") == 2
-    assert deck.count("while step < 7") == 18
+    assert sorted(files) == ["deck.sp", "state0.sp", "state1.sp", "state2.sp"]
+    assert deck.count("wrnodev") == 3 and deck.count("source state") == 3
+    assert deck.count("while step < 7") == 27
     assert '.include "state1.ic"' in files["state1.sp"]
+    assert deck.count(f"tran {stimulus.SEARCH_STEP:g}n ") == 3 + 27 * 4 and "tran 0.5n" not in deck
+    assert "* path to CK0T0RST_N1IQ0\n" in deck and deck.count("* path to CK0T0RST_N1IQ0\n") == 2
 
 
 @pytest.mark.parametrize("share, accepted", [(LATE_LEVEL + GUARD / 2, True), (LATE_LEVEL + 2 * GUARD, False)],
@@ -406,7 +428,7 @@ def test_guard_around_a_threshold(model, share, accepted):
     key = first_key(model, "step1")
     text = printed(run.searches, 0.3, {key: {"qmid": f"{share * VDD:.9g}", "qend": f"{VDD:g}"}})
     if accepted:
-        assert search.read(run, text, "log")[(run.searches[0].race.start, (0, 0))][1] >= 0.3
+        assert search.read(run, text, "log")[(run.searches[0].race.origin, (0, 0))][1] >= 0.3
     else:
         with pytest.raises(CharError, match="ngspice decided fail, the criterion pass"):
             search.read(run, text, "log")
@@ -423,3 +445,27 @@ def test_gap_tolerance(model, share, accepted):
     else:
         with pytest.raises(CharError, match="where the bisection takes"):
             search.read(run, text, "log")
+
+
+# ----------------------------------------------------------------------------
+# Output at the deadline in ngspice
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, passed", [(LATE_LEVEL - 0.05, 0), (LATE_LEVEL + 0.05, 1)],
+                         ids=["just-short-at-the-deadline", "just-past-at-the-deadline"])
+def test_late_output_is_read_at_its_deadline(model, tmp_path, share, passed):
+    """Q rises straight through its deadline, from share of VDD there to VDD 0.4 ns later. With a largest time
+    step of 0.5 ns ngspice may place no point between, and the trial must still read the level at the deadline."""
+    one = search.Search(search.races(model, "setup", "T", "CK", 1)[0], (0, 0), VDD, step=0.5)
+    gap, delay = 0.05, 0.3
+    due = one.deadline(gap, delay) * 1e-9
+    rise = 0.4e-9
+    points = f"0 0 {due - share * rise / (1 - share):.6e} 0 {due + rise:.6e} {VDD:g}"
+    deck = "\n".join(["* late output at its deadline",
+                      f"vck ck 0 pwl(0 0 1 0)", "vt t 0 pwl(0 0 1 0)", f"vrst_n rst_n 0 pwl(0 {VDD:g} 1 {VDD:g})",
+                      f"vq q 0 pwl({points})", "rq q 0 1k",
+                      ".control", f"let gap = {gap * 1e-9:.9e}", f"let dref = {delay * 1e-9:.9e}",
+                      *search._trial(one, "late"), "quit", ".endc", ".end", ""])
+    found = spice.blocks(spice.run(tmp_path / "run", deck), search.VALUES)[f"{one.key}:late"]
+    assert found["qmid"] == pytest.approx(share * VDD, abs=1e-3)
+    assert found["pass"] == passed

@@ -23,11 +23,11 @@ module garc_cntbit_1 (CK, T, RST_N, Q);
   specify
     (posedge CK => (Q +: Q ^ T)) = (0.401, 0.448);
     (negedge RST_N => (Q +: 1'b0)) = 0.499;
-    $setuphold(posedge CK, posedge T, 0.512, -0.073);
+    $setuphold(posedge CK, posedge T, 0.439, -0.073);
     $setuphold(posedge CK, negedge T, 0.366, -0.219);
-    $recrem(posedge RST_N, posedge CK, 0.585, 0.000);
-    $width(posedge CK, 2.340);
+    $recrem(posedge RST_N, posedge CK, 0.658, 0.000);
+    $width(posedge CK, 2.377);
     $width(negedge CK, 2.194);
-    $width(negedge RST_N, 2.632);
+    $width(negedge RST_N, 2.669);
   endspecify
 endmodule

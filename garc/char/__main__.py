@@ -12,7 +12,9 @@ import sys
 import time
 
 from garc import tech
-from garc.char import CharError, arcs, cell, flop, gate, liberty, spice, tables
+from garc.char import CharError, arcs, cell, flop, gate, liberty, spice, stimulus, tables
+
+SEARCH_STEP = stimulus.SEARCH_STEP
 
 
 def workers():
@@ -39,13 +41,16 @@ def source(path, name, suffix):
     return path if path.is_file() else path / f"{name}{suffix}"
 
 
-def command_line(names, netlists, lefs, out, root=tech.ROOT, verilog=None):
-    """The command that the Liberty header names, with the sources that are not the project's own."""
+def command_line(names, netlists, lefs, out, root=tech.ROOT, verilog=None, search_step=SEARCH_STEP):
+    """The command that the Liberty header names, with the sources and the search step that are not the
+    project's own."""
     options = f"--out {out}"
     if pathlib.Path(root).resolve() != tech.ROOT.resolve() or verilog:
         options += f" --netlists {netlists} --root {root}"
     if verilog:
         options += f" --verilog {verilog}"
+    if search_step != SEARCH_STEP:
+        options += f" --search-step {search_step:g}"
     return f"python3 -m garc.char {options} --lef {lefs} {' '.join(names)}"
 
 
@@ -80,7 +85,7 @@ def characterise(names, corners, netlists, lefs, out, runs_dir, jobs, root=tech.
             raise
     wall = time.monotonic() - start
 
-    command = command_line(names, netlists, lefs, out, root, verilog)
+    command = command_line(names, netlists, lefs, out, root, verilog, stimulus.SEARCH_STEP)
     written = []
     for corner in corners:
         data = []
@@ -122,8 +127,13 @@ def main(argv=None):
     parser.add_argument("--limits", default=str(tech.ROOT / "signoff" / "slices.limits.toml"))
     parser.add_argument("--corner", action="append", help="a corner of the limits file (default: all)")
     parser.add_argument("--root", default=str(tech.ROOT), help="folder that holds cells/NAME/char.toml")
+    parser.add_argument("--search-step", type=float, default=SEARCH_STEP,
+                        help="largest time step of the constraint searches in ns (default: %(default)g)")
     args = parser.parse_args(argv)
     try:
+        if not args.search_step > 0:
+            raise CharError(f"the search step must be positive, not {args.search_step:g} ns")
+        stimulus.SEARCH_STEP = args.search_step
         known = spice.corners(args.limits)
         chosen = args.corner or list(known)
         unknown = [name for name in chosen if name not in known]

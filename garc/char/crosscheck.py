@@ -336,7 +336,7 @@ def corner_values(corner, path):
 def t_source(name, kind, gap, qstart, point=LEAST):
     """PWL of one copy's T: the store pulse around t_pre, then the race edge at gap (ns) from t_ck.
 
-    The store pulse rises 0.6 ns ahead of the store clock, beyond the 0.38 ns setup of T at ss."""
+    The store pulse rises 0.6 ns ahead of the store clock, beyond the 0.39 ns setup of T at ss."""
     store, ramp, level = "store / 2", "ramp / 2", "{vdd}" if qstart else "0"
     points = ["0 0", f"{{t_pre - 0.6e-9 - {store}}} 0", f"{{t_pre - 0.6e-9 + {store}}} {level}",
               f"{{t_pre + 0.3e-9 - {store}}} {level}", f"{{t_pre + 0.3e-9 + {store}}} 0"]

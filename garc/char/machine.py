@@ -79,6 +79,60 @@ class Machine:
                     queue.append(after)
         return paths
 
+    def written(self, state, pin, after, history):
+        """How the stored level was last written after one move: by a clock edge that turned it over ("clock"),
+        by the clear asserted after such an edge ("clear"), or otherwise (None)."""
+        was, now = self.cleared(state[0]), self.cleared(after[0])
+        if now and not was:
+            return "clear" if history == "clock" else None
+        if was and not now:
+            return None
+        if pin == self.clock and after[0][self.inputs.index(pin)] == 1 and not now:
+            return "clock" if after[1] != state[1] else None
+        return history
+
+    def counting(self):
+        """{state: shortest path} of every state that a counting flip-flop reaches by another path than the
+        shortest one from power-up.
+
+        On such a path the last clock edge turned the stored level over, and the clear was asserted after it
+        only where the state holds it. A clock gate has none, since its latch follows the enable whenever the
+        clock is low."""
+        if self.gate:
+            return {}
+        paths = {(start, None): [start[0]] for start in self.starts()}
+        queue = collections.deque(paths)
+        while queue:
+            state, history = queue.popleft()
+            for pin in self.inputs:
+                after = self.move(state, pin)
+                node = (after, self.written(state, pin, after, history))
+                if node not in paths:
+                    paths[node] = paths[(state, history)] + [after[0]]
+                    queue.append(node)
+        shortest = self.reachable()
+        found = {}
+        for (state, history), path in paths.items():
+            wanted = "clear" if self.cleared(state[0]) else "clock"
+            if history == wanted and self.follow(shortest[state])[1] != wanted:
+                found[state] = path
+        return found
+
+    def follow(self, path):
+        """(state, how the level was last written, as written() tells) at the end of a path of vectors from
+        power-up."""
+        found = [start for start in self.starts() if start[0] == tuple(path[0])]
+        if len(found) != 1:
+            raise CharError(f"{self.cell.name}: a path starts from no power-up state")
+        state, history = found[0], None
+        for vector in path[1:]:
+            moved = [pin for pin, old, new in zip(self.inputs, state[0], vector) if old != new]
+            if len(moved) != 1:
+                raise CharError(f"{self.cell.name}: a path moves {len(moved)} inputs at once")
+            after = self.move(state, moved[0])
+            state, history = after, self.written(state, moved[0], after, history)
+        return state, history
+
     def path(self, state):
         paths = self.reachable()
         if state not in paths:

@@ -6,7 +6,7 @@ import itertools
 
 from garc.char import CharError, function, machine, spice, stimulus
 from garc.char.arcs import SLEWS, ramp
-from garc.char.stimulus import LEAD, TIME_STEP, seconds
+from garc.char.stimulus import LEAD, seconds
 
 CONSTRAINT_SLEWS = (SLEWS[0], SLEWS[3], SLEWS[6])     # ns, both axes of every constraint table
 
@@ -68,12 +68,16 @@ def worst(values):
 # ----------------------------------------------------------------------------
 
 class Race:
-    """Two edges from one start state whose order decides the output, with the outcome of the right order."""
+    """Two edges from one start state whose order decides the output, with the outcome of the right order.
 
-    def __init__(self, model, kind, pin, related, edge, start):
+    The start state is reached by the shortest path from power-up, or with counted set by the path of a
+    counting flip-flop (Machine.counting)."""
+
+    def __init__(self, model, kind, pin, related, edge, start, counted=False):
         if kind not in KINDS:
             raise CharError(f"unknown constraint {kind!r}")
         self.model, self.kind, self.pin, self.related, self.edge, self.start = model, kind, pin, related, edge, start
+        self.counted = counted
         self.order = [pin, related] if LEADS[kind] else [related, pin]
         states = [start, model.move(start, self.order[0])]
         states.append(model.move(states[1], self.order[1]))
@@ -93,11 +97,19 @@ class Race:
 
     @property
     def name(self):
-        return self.model.name(self.start)
+        return self.model.name(self.start) + ("_counted" if self.counted else "")
+
+    @property
+    def origin(self):
+        return self.start, self.counted
+
+    def path(self):
+        return self.model.counting()[self.start] if self.counted else self.model.path(self.start)
 
 
 def races(model, kind, pin, related, edge):
-    """Every start state in which the order of the two edges decides the outputs.
+    """Every start state in which the order of the two edges decides the outputs, once from the shortest path
+    and once more where a counting flip-flop reaches it by another path.
 
     A pulse decides where it leaves the outputs changed. Where no pulse of the pin does, as with the clock of a
     clock gate held open, the pulse decides where the outputs pass it on."""
@@ -118,7 +130,9 @@ def races(model, kind, pin, related, edge):
     found = found or passed
     if not found:
         raise CharError(f"{model.cell.name}: no state in which the {kind} of {pin} against {related} decides an output")
-    return found
+    counting = model.counting()
+    return [each for race in found for each in
+            [race] + ([Race(model, kind, pin, related, edge, race.start, True)] if race.start in counting else [])]
 
 
 def release(model, pin):
@@ -151,8 +165,9 @@ def constraints(model):
 class Search:
     """One bisection: a race at one grid point (constrained slew, related slew), times in ns."""
 
-    def __init__(self, race, point, vdd):
+    def __init__(self, race, point, vdd, step=None):
         self.race, self.point, self.vdd = race, point, vdd
+        self.step = stimulus.SEARCH_STEP if step is None else step
         if race.kind == "pulse":
             self.slews = (CONSTRAINT_SLEWS[point[1]],) * 2
             self.low, self.high = PULSE_LEAST, ramp(self.slews[0]) + SPAN
@@ -216,10 +231,10 @@ class Search:
         return passed, clear
 
 
-def searches(model, kind, pin, related, edge, vdd):
+def searches(model, kind, pin, related, edge, vdd, step=None):
     grid = [(0, j) for j in range(len(CONSTRAINT_SLEWS))] if kind == "pulse" else \
         list(itertools.product(range(len(CONSTRAINT_SLEWS)), repeat=2))
-    return [Search(race, point, vdd) for race in races(model, kind, pin, related, edge) for point in grid]
+    return [Search(race, point, vdd, step) for race in races(model, kind, pin, related, edge) for point in grid]
 
 
 # ----------------------------------------------------------------------------
@@ -249,7 +264,7 @@ def _trial(search, label, far=False):
                  f"let tb = ta + {width:.9e}",
                  f"alter @v{pin}[pwl] = [ 0 {level:.6g} $&ta {level:.6g} $&tb {other:.6g} ]"]
 
-    lines += [f"tran {TIME_STEP:g}n {end + 2 * TIME_STEP * 1e-9:.9e} 0 {TIME_STEP:g}n",
+    lines += [f"tran {search.step:g}n {end + 2 * search.step * 1e-9:.9e} 0 {search.step:g}n",
               f"meas tran qstart find v({out}) at={seconds(LEAD / 2)}",
               f"meas tran qend find v({out}) at={end:.9e}"]
     before = race.before * vdd
@@ -259,8 +274,13 @@ def _trial(search, label, far=False):
         if far:
             lines += [f"meas tran qcross when v({out})={0.5 * vdd:.6g} cross=last",
                       f"let dref = qcross - ({reference})"]
+        # ngspice's min and max start at the first time point after from=, which can lie far past the
+        # deadline, so the level at the deadline is read apart and the worse of the two is judged.
+        worse = "lt" if swing > 0 else "gt"
         lines += [f"let deadline = {reference} + {1 + PUSH_OUT:g} * dref",
-                  f"meas tran qmid {'min' if swing > 0 else 'max'} v({out}) from=$&deadline to={end:.9e}"]
+                  f"meas tran qdue find v({out}) at=$&deadline",
+                  f"meas tran qpast {'min' if swing > 0 else 'max'} v({out}) from=$&deadline to={end:.9e}",
+                  f"let qmid = qdue * (qdue {worse} qpast) + qpast * (1 - (qdue {worse} qpast))"]
         middle, final = (LATE_LEVEL, swing > 0), (END_LEVEL, swing > 0)
     else:
         lines.append(f"meas tran qmid {'max' if swing > 0 else 'min'} v({out}) from={seconds(LEAD / 2)} to={end:.9e}")
@@ -305,12 +325,13 @@ class SearchRun:
 
     kind = "search"
 
-    def __init__(self, cell, corner, constraint):
+    def __init__(self, cell, corner, constraint, step=None):
         self.cell, self.corner = cell, corner
+        self.step = stimulus.SEARCH_STEP if step is None else step
         self.constraint, self.pin, self.related, self.edge = constraint
         self.model = machine.Machine(cell)
-        self.searches = searches(self.model, *constraint, corner.vdd)
-        self.starts = list(dict.fromkeys(search.race.start for search in self.searches))
+        self.searches = searches(self.model, *constraint, corner.vdd, step)
+        self.starts = list(dict.fromkeys(search.race for search in self.searches))
 
     @property
     def name(self):
@@ -319,22 +340,24 @@ class SearchRun:
     def files(self):
         """Deck and the circuit of every start state, by file name."""
         cell, corner, model = self.cell, self.corner, self.model
-        names = {start: f"state{k}" for k, start in enumerate(self.starts)}
-        lines = stimulus.circuit(cell, corner, f"{cell.name} {self.name} at {corner.name}", self.starts[0][0])
+        names = {race.origin: f"state{k}" for k, race in enumerate(self.starts)}
+        lines = stimulus.circuit(cell, corner, f"{cell.name} {self.name} at {corner.name}", self.starts[0].start[0],
+                                 options=stimulus.ACCURATE)
         lines += [".control"]
         lines += [f"let {name} = 0" for name in ("low", "high", "gap", "dref", "pass", "passed", "failed", "step",
-                                                 "deadline", "ta", "tb", "tc", "td", "rise", "top")]
-        for start in self.starts:
-            lines += stimulus.store(model, start, names[start], corner.vdd)
-        for start in self.starts:
-            lines.append(f"source {names[start]}.sp")
+                                                 "deadline", "ta", "tb", "tc", "td", "rise", "top", "qmid")]
+        for race in self.starts:
+            lines += stimulus.store(model, race.start, names[race.origin], corner.vdd, race.path(), self.step)
+        for race in self.starts:
+            lines.append(f"source {names[race.origin]}.sp")
             for search in self.searches:
-                if search.race.start == start:
+                if search.race.origin == race.origin:
                     lines += search_lines(search)
         lines += ["quit", ".endc", ".end", ""]
         found = {"deck.sp": "\n".join(lines)}
-        for start in self.starts:
-            found[f"{names[start]}.sp"] = stimulus.state_file(cell, corner, model, start, names[start])
+        for race in self.starts:
+            found[f"{names[race.origin]}.sp"] = stimulus.state_file(cell, corner, model, race.start,
+                                                                     names[race.origin], stimulus.ACCURATE)
         return found
 
     def execute(self, folder):
@@ -398,10 +421,10 @@ def replay(search, found, log):
 
 
 def read(run, text, log):
-    """{(start state, grid point): (low, high)} of every search of a run, in ns."""
+    """{((start state, counted), grid point): (low, high)} of every search of a run, in ns."""
     found = spice.blocks(text, VALUES, log)
     known = {search.key for search in run.searches}
     strange = [key for key in found if key.partition(":")[0] not in known]
     if strange:
         raise CharError(f"{log}: trial {strange[0]} belongs to no search of {run.name}")
-    return {(search.race.start, search.point): replay(search, found, log) for search in run.searches}
+    return {(search.race.origin, search.point): replay(search, found, log) for search in run.searches}

@@ -13,9 +13,11 @@ PATH_STEP   = 1.0       # ns from one move of a path to the next
 PATH_SETTLE = 2.0       # ns from the last move to the stored state
 LEAD        = 0.1       # ns from the start of a run to its first edge
 TIME_STEP   = 0.5       # ns, largest time step of a flip-flop run
+SEARCH_STEP = 0.1       # ns, largest time step of a constraint search
 
-# Runs whose delays and slews are written take the tighter tolerance, since
-# 1e-3 alone leaves the sharpest output slews 8 % long.
+# Runs whose delays and slews are written, and the constraint searches, take
+# the tighter tolerance, since 1e-3 alone leaves the sharpest output slews 8 %
+# long and moves a constraint with the largest time step.
 OPTIONS  = ".option method=gear reltol=1e-3 chgtol=1e-16"
 ACCURATE = ".option method=gear reltol=1e-4 chgtol=1e-16"
 
@@ -90,14 +92,17 @@ def circuit(cell, corner, title, vector, extra=(), options=OPTIONS):
     return lines + [options]
 
 
-def store(model, state, name, vdd):
-    """Control lines that walk the path to a state in the first circuit and write its node voltages."""
-    path = model.path(state)
+def store(model, state, name, vdd, path=None, step=TIME_STEP):
+    """Control lines that walk a path to a state, by default the shortest, in the first circuit and write its
+    node voltages."""
+    path = path or model.path(state)
+    if model.follow(path)[0] != state:
+        raise CharError(f"the path does not lead to state {model.name(state)}")
     end = (len(path) - 1) * PATH_STEP + PATH_SETTLE
     lines = [f"* path to {model.name(state)}"]
     lines += [f"alter @v{pin.lower()}[pwl] = [ {pwl(path_points(model, path, pin, vdd) + [(end + 1, path[-1][at] * vdd)])} ]"
               for at, pin in enumerate(model.inputs)]
-    return lines + [f"tran {TIME_STEP:g}n {end:g}n 0 {TIME_STEP:g}n", f"wrnodev {name}.ic", "destroy all"]
+    return lines + [f"tran {step:g}n {end:g}n 0 {step:g}n", f"wrnodev {name}.ic", "destroy all"]
 
 
 def state_file(cell, corner, model, state, name, options=OPTIONS, include=None):

@@ -167,17 +167,30 @@ run then starts from the operating point held at those voltages, so that no
 point walks the path again. The runs of garc_cntbit_1 at one corner are listed
 below.
 
+A constraint search also starts each state from the path of a counting
+flip-flop, where that path differs from the shortest one. The floating nodes of
+the clocked feedback stacks keep the charge that the last edges left there, so
+a bit that counted can need more time than one just released from reset. On
+such a path the last clock edge turned the stored level over, and the clear is
+asserted after it only in a state that holds the clear. For garc_cntbit_1 this
+gives a second start to each of the 8 states with Q low, for example CK high
+with Q low reached through the clock edge that turned Q from 1 to 0, or RST_N
+low after a count. A state with Q high is reached through such an edge by its
+shortest path already and has one start. A clock gate has one start per
+state, since its latch follows the enable whenever the clock is low.
+
 | Run | Content |
 |---|---|
 | `CK-edges` | CK rises, falls and rises again from Q low with T high, at every grid point, so Q rises on the first rise and falls on the second with no other input moved |
 | `RST_N-clear-*` | RST_N falls from Q high at every grid point, one run for each state of CK and T |
 | `CK-pulses`, `T-pulses`, `RST_N-pulses` | the pin rises and falls at every slew and the least load, from every state in which it is low |
 | `leakage` | the operating point of every reachable state |
-| `setup-T-*`, `hold-T-*`, `recovery-*`, `removal-*`, `pulse-*` | every start state and grid point of one constraint and edge |
+| `setup-T-*`, `hold-T-*`, `recovery-*`, `removal-*`, `pulse-*` | every start state, from each of its paths, and grid point of one constraint and edge |
 
-On its extracted netlist, `make lib` took these 18 runs at each corner, 1.82
-core-minutes at tt and 1.71 at ss, on 8 workers with the other three slices
-(70 runs in all, 6.30 core-minutes, 0.82 minutes wall time). The leakage run
+On its extracted netlist, `make lib` took these 18 runs at each corner, 4.39
+core-minutes at tt and 4.05 at ss, on 8 workers with the other three slices
+(70 runs in all, 11.58 core-minutes, 1.51 minutes wall time), on the commit
+that added the second start of each state. The leakage run
 starts two ngspice processes, one that walks to the states and one that finds
 their operating points.
 
@@ -285,6 +298,20 @@ of one constraint in one process. The reader then repeats each bisection on
 the printed trials, and refuses a log whose gaps, levels or verdicts differ
 from it.
 
+The searches and the walks to their start states run with a relative
+tolerance of 1e-4 and a largest time step of 0.1 ns. A switching Q is read at
+its deadline, interpolated between time points, as well as at every time point
+after it. ngspice's min and max measures start at the first time point after
+the given time, and without the interpolated reading a Q that crosses 50 %
+between the deadline and that point would pass. `make steps` characterises
+the slices again with half the time step and compares the Liberty files. On
+the commit that set these values it wrote both corners again unchanged, in
+16.2 core-minutes. Note that a written constraint moves by a whole resolution
+when its crossing moves past a trial. From 0.05 ns to 0.025 ns one entry
+moved in this way, the removal of RST_N at ss with 0.3294 ns on RST_N and
+0.0186 ns on CK, by 12.3 ps. Its crossing, bisected in 13 steps in a separate
+run, moved by 0.19 ps.
+
 The figures are defined as follows.
 
 | Figure | Definition |
@@ -301,7 +328,7 @@ The figures are defined as follows.
 | flip-flop leakage | VDD times the supply current at the operating point of each of the 12 reachable states of CK, T, RST_N and Q, and their mean as the cell figure; a second ngspice process finds each operating point from the stored node voltages given as `.nodeset`, since ngspice's `op` does not hold a latch to `.ic` voltages |
 | far delay | the delay of a switching Q in the same start state with the gap 0.5 ns past the bracket |
 | constraint pass | a Q that switches stays past 50 % of its swing from 1.1 times the far delay after its edge to the end of the window and ends past 90 %, and a Q that stands moves by at most 10 % of its swing and ends within that |
-| written constraint | the passing end of the last bracket, the greatest over the start states in which the order of the two edges decides Q (both levels of Q for setup, hold and clock pulses, T high for recovery and removal, every state of CK and T for the clear pulse) |
+| written constraint | the passing end of the last bracket, the greatest over the start states in which the order of the two edges decides Q (both levels of Q for setup, hold and clock pulses, T high for recovery and removal, every state of CK and T for the clear pulse) and over the two paths of a state with Q low |
 | clock-gate delay, slew | HIT to CK as a combinational arc, the slower of the two states from which HIT falls |
 | clock-gate out energy | the internal energy of the HIT edges that pulse CK with SHUT held high, since a falling HIT after SHUT fell also turns the latch over |
 | clock-gate pulse width | the least low width of HIT after which the latch holds the level that SHUT had, the greater over both levels, and the least high width of HIT with SHUT high at which CK reaches 90 % of its swing and ends within 10 % of low |
@@ -379,10 +406,8 @@ ns at ss and between -0.32 ns and -0.30 ns at tt.
 | ss | -0.2924 ns | -0.3335 ns to -0.3330 ns | 41 ps | 0.901 ns, 0.937 ns | pass |
 | tt | -0.2193 ns | -0.274 ns to -0.273 ns | 54 ps | 0.581 ns, 0.619 ns | pass |
 
-The two points add two ngspice runs to the six of the command, of 12.3 and
-15.3 CPU seconds at ss and at tt, against 35.5 CPU seconds for the other six.
-Each is shorter than a run at the least slews (16.5 CPU seconds), so the
-command took 21.6 s of wall time on 6 cores against 20.0 s without them.
+The two points take one ngspice run each, of 12.3 and 15.3 CPU seconds at ss
+and at tt, which is less than a run at the least slews (16.5 CPU seconds).
 
 The command also judges the low width of CK at a slew of 0.0186 ns, at ss
 and at tt, and the recovery of RST_N rising against CK with 0.3294 ns on both
@@ -399,9 +424,32 @@ criterion from every start. A copy one bisection resolution and 12 ps short
 of the written value must fail from at least one start. The resolution is 4.1
 ps for the pulse and 16.4 ps for the recovery. Both transients take a largest
 time step of 5 ps, and the level of Q at each deadline is read as well as the
-worst level after it. The low width that a count needs grows as the time for
-which CK was high before it shrinks, which a min_pulse_width table does not
-state.
+worst level after it.
+
+The results of `make crosscheck` on the Liberty files of this revision are
+given below, with the crossing of each start on the same bench. The crossings
+were found with copies every 0.5 ps, which the command does not place.
+
+| Check | Corner | Written value | Start | Crossing of the bench | Result |
+|---|---|---|---|---|---|
+| CK low width | ss | 0.3695 ns | Q low by counting | 0.3810 ns to 0.3815 ns | pass |
+| CK low width | ss | 0.3695 ns | Q low from the clear | 0.3445 ns to 0.3450 ns | pass |
+| CK low width | tt | 0.2205 ns | Q low by counting | 0.2190 ns to 0.2195 ns | pass |
+| CK low width | tt | 0.2205 ns | Q low from the clear | 0.2050 ns to 0.2055 ns | pass |
+| RST_N recovery | ss | -0.0492 ns | RST_N held from power-up | -0.0520 ns to -0.0515 ns | pass |
+| RST_N recovery | ss | -0.0492 ns | cleared after counting | -0.0530 ns to -0.0525 ns | pass |
+
+At ss the written low width lies 12 ps (3 %) short of the crossing from a
+count, inside the allowance of 5 %. The low width that a count needs grows as
+the time for which CK was high before it shrinks, and a min_pulse_width table
+does not state this. On the same bench at ss, from Q low by counting, it is
+0.369 ns to 0.371 ns after 2 ns to 5 ns of CK high, 0.3815 ns after 1 ns and
+0.41 ns to 0.42 ns after 0.8 ns. The characteriser lets CK fall at least 2 ns
+after the count. With CK high for 0.41 ns, about its written minimum at ss, Q
+has not settled when CK falls. A clock whose high and low times both sit at
+their written minimum widths is therefore not covered by the tables, and the
+least spacing of two hits is to be measured on the counter (case C5 of the
+design review).
 
 The comparison with the kit cells that each slice replaces is kept in
 `doc/comparison.rst` and printed by `make check`. `make report-commit`
@@ -435,18 +483,18 @@ and judges liberty, logic and arcs against ngspice, and reference against the
 kit's Liberty of the same corner. The configuration includes no locked limits
 file, so the lock check passes with a note and the run is taken whole.
 
-The runs of one `make kitcells` on 8 workers, on the commit that added this
-section with the clock run planned from next_state, are given below.
+The runs of one `make kitcells` on 8 workers, on the commit that added the
+second start of each state, are given below.
 
 | Cell | Corner | Runs | Core-minutes |
 |---|---|---|---|
-| sg13g2_lgcp_1 | tt | 11 | 1.04 |
-| sg13g2_lgcp_1 | ss | 11 | 1.14 |
-| sg13g2_dfrbpq_1 | tt | 18 | 4.25 |
-| sg13g2_dfrbpq_1 | ss | 18 | 2.92 |
+| sg13g2_lgcp_1 | tt | 11 | 0.81 |
+| sg13g2_lgcp_1 | ss | 11 | 0.65 |
+| sg13g2_dfrbpq_1 | tt | 18 | 4.00 |
+| sg13g2_dfrbpq_1 | ss | 18 | 3.70 |
 
-The characterisation took 9.35 core-minutes and 1.22 minutes of wall time,
-and the sign-off run 17 s. The whole target took 90 s and 9.2 core-minutes of
+The characterisation took 9.17 core-minutes and 1.21 minutes of wall time,
+and the sign-off run 11 s. The whole target took 84 s and 9.97 core-minutes of
 processor time. This exceeds the budget of the stage, 6 core-minutes and 1
 minute on 8 cores, and `signoff/pending` says so. Most of it goes to the
 setup, hold and clear runs of the flip-flop.
@@ -455,7 +503,7 @@ The sign-off run passed lock (1 item), liberty (20), reference (2), logic (4)
 and arcs (107). The median error of the delay and slew tables against the
 kit's was 0.93 % at tt and 0.92 % at ss, over 490 entries at each corner
 (limit 25 % for a netlist without parasitics), with the CLK to Q arc of
-sg13g2_dfrbpq_1 rising and falling. The constraints lie 16 % and 12 % from
+sg13g2_dfrbpq_1 rising and falling. The constraints lie 17 % and 14 % from
 the kit's at the median, which reference notes and does not judge. The arcs
 check does not simulate the high pulse width of CLK of sg13g2_lgcp_1, since
 no allowed input sequence shows it, and compares constraints, capacitance,
