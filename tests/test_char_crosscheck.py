@@ -765,7 +765,6 @@ def test_short_copies_lie_a_resolution_and_12_ps_short():
                                                       + 0.012, abs=1e-5)
     assert crosscheck.RECOVERY.far == pytest.approx(ramp(crosscheck.RECOVERY.slew) + 2 * search.SPAN)
     assert crosscheck.RECOVERY.short == pytest.approx(resolution(crosscheck.RECOVERY.slew) + 0.012, abs=1e-5)
-    assert crosscheck.ramp(0.3294) == pytest.approx(ramp(0.3294))
 
 
 @pytest.mark.parametrize("start, vector, q", [

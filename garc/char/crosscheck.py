@@ -15,6 +15,7 @@ import sys
 import garc.library
 from garc import tech
 from garc.char import CharError, cell, liberty, spice
+from garc.char.arcs import ramp
 
 CELL    = "garc_csprop_1"
 RELATED = "SI"
@@ -450,11 +451,6 @@ LOW_WIDTH = Walked("low_width", "pulse", "CK", "min_pulse_width", "fall_constrai
                    (COUNT0, CLEAR0, COUNT1), 4.0, 5.0, 1.031, 0.01614, 5e-12)
 RECOVERY  = Walked("recovery", "recovery", "RST_N", "recovery_rising", "rise_constraint", 0.3294,
                    (HELD, CLEARED), 4.0, 7.0, 1.549, 0.02839, 5e-12)
-
-
-def ramp(slew):
-    """Full swing of a straight ramp whose 20 % to 80 % time is slew."""
-    return slew / 0.6
 
 
 def walk_state(start):
