@@ -465,20 +465,24 @@ def test_constraint_bench_holds_every_placeholder():
          "MEASURES"}
 
 
-def bit_setup(tmp_path, rise="0.174", fall="0.083", corner="tt", hold="0.3"):
-    """Liberty folder with one corner's library of a sample bit slice, and the arguments of a check."""
+def sample_setup(tmp_path, corner, text, values):
+    """Liberty folder with one corner's library from a sample text whose names take values, and the arguments
+    of a check."""
     corner = spice.corners(ROOT / "signoff" / "slices.limits.toml")[corner]
     folder = tmp_path / "lib"
     folder.mkdir(exist_ok=True)
-    values = {"SETUP_RISE": rise, "SETUP_FALL": fall, "HOLD_SLOWEST": hold,
-              "NOM_VOLTAGE": f"{corner.vdd:g}", "NOM_TEMPERATURE": f"{corner.temp:g}"}
-    text = BIT_LIBERTY
+    values = {**values, "NOM_VOLTAGE": f"{corner.vdd:g}", "NOM_TEMPERATURE": f"{corner.temp:g}"}
     for name, value in values.items():
         text = text.replace(name, value)
     (folder / f"{corner.library}.lib").write_text(text)
     args = type("Args", (), {"lib": folder, "netlists": tmp_path / "netlists",
                              "benches": ROOT / "benches" / "crosscheck", "runs": tmp_path / "runs"})()
     return corner, args
+
+
+def bit_setup(tmp_path, rise="0.174", fall="0.083", corner="tt", hold="0.3"):
+    """Sample bit slice with the given setup and slowest hold, and the arguments of a check."""
+    return sample_setup(tmp_path, corner, BIT_LIBERTY, {"SETUP_RISE": rise, "SETUP_FALL": fall, "HOLD_SLOWEST": hold})
 
 
 @pytest.mark.parametrize("body, reason", [
@@ -705,21 +709,11 @@ library (sample) {
 
 
 def walk_setup(tmp_path, corner="ss", old="", new=""):
-    """Liberty folder with one corner's library of a sample bit slice, old replaced by new in it, and the
-    arguments of a check."""
-    corner = spice.corners(ROOT / "signoff" / "slices.limits.toml")[corner]
-    folder = tmp_path / "lib"
-    folder.mkdir(exist_ok=True)
-    values = {"LOW_WIDTH": str(LOW_WIDTH), "RECOVERY": str(RECOVERY),
-              "NOM_VOLTAGE": f"{corner.vdd:g}", "NOM_TEMPERATURE": f"{corner.temp:g}"}
+    """Sample bit slice with its low width and recovery, old replaced by new in it, and the arguments of a
+    check."""
     assert old in WALK_LIBERTY
     text = WALK_LIBERTY.replace(old, new) if old else WALK_LIBERTY
-    for name, value in values.items():
-        text = text.replace(name, value)
-    (folder / f"{corner.library}.lib").write_text(text)
-    args = type("Args", (), {"lib": folder, "netlists": tmp_path / "netlists",
-                             "benches": ROOT / "benches" / "crosscheck", "runs": tmp_path / "runs"})()
-    return corner, args
+    return sample_setup(tmp_path, corner, text, {"LOW_WIDTH": str(LOW_WIDTH), "RECOVERY": str(RECOVERY)})
 
 
 def walk_levels(walked, switches, vdd=1.08, delays=None, **changes):

@@ -66,18 +66,24 @@ class Machine:
             raise CharError(f"{self.cell.name}: no input vector holds the clear active, so no state is known at power-up")
         return found
 
-    def reachable(self):
-        """Every state, with its shortest path of vectors from power-up."""
-        paths = {start: [start[0]] for start in self.starts()}
+    def walks(self, history=None):
+        """{(state, tag): shortest path of vectors from power-up}, the tag following history(state, pin, after,
+        tag) from None at power-up, or None throughout where no history is given."""
+        paths = {(start, None): [start[0]] for start in self.starts()}
         queue = collections.deque(paths)
         while queue:
-            state = queue.popleft()
+            state, tag = queue.popleft()
             for pin in self.inputs:
                 after = self.move(state, pin)
-                if after not in paths:
-                    paths[after] = paths[state] + [after[0]]
-                    queue.append(after)
+                node = (after, history(state, pin, after, tag) if history else None)
+                if node not in paths:
+                    paths[node] = paths[(state, tag)] + [after[0]]
+                    queue.append(node)
         return paths
+
+    def reachable(self):
+        """Every state, with its shortest path of vectors from power-up."""
+        return {state: path for (state, _), path in self.walks().items()}
 
     def written(self, state, pin, after, history):
         """How the stored level was last written after one move: by a clock edge that turned it over ("clock"),
@@ -100,19 +106,9 @@ class Machine:
         clock is low."""
         if self.gate:
             return {}
-        paths = {(start, None): [start[0]] for start in self.starts()}
-        queue = collections.deque(paths)
-        while queue:
-            state, history = queue.popleft()
-            for pin in self.inputs:
-                after = self.move(state, pin)
-                node = (after, self.written(state, pin, after, history))
-                if node not in paths:
-                    paths[node] = paths[(state, history)] + [after[0]]
-                    queue.append(node)
         shortest = self.reachable()
         found = {}
-        for (state, history), path in paths.items():
+        for (state, history), path in self.walks(self.written).items():
             wanted = "clear" if self.cleared(state[0]) else "clock"
             if history == wanted and self.follow(shortest[state])[1] != wanted:
                 found[state] = path
